@@ -1,0 +1,72 @@
+* Clock driver
+.subckt kd_clkdrv clk cks cksb ckm ckmb ckl cklb vddd vssd
+* receiver
+xr1_p clkn clk vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ small load on the 50 ohm line
+xr1_n clkn clk vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xr2_p clkt clkn vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the ck gate and xr3
+xr2_n clkt clkn vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+xr3_p clkb clkt vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 $ equal to xr2, so both gates switch together
+xr3_n clkb clkt vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+
+* non-overlap: ck = nor(clkb, ckb delayed), ckb = nor(clkt, ck delayed)
+xnk_p1 nk1 clkb vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 $ series pair, 3x the NMOS for a balanced rise
+xnk_p2 ck0 ckbd nk1 vddd sg13_lv_pmos w=6u l=0.13u ng=2
+xnk_n1 ck0 clkb vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xnk_n2 ck0 ckbd vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb_p1 nb1 clkt vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 $ mirror of the ck gate
+xnb_p2 ckb0 ckd nb1 vddd sg13_lv_pmos w=6u l=0.13u ng=2
+xnb_n1 ckb0 clkt vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xnb_n2 ckb0 ckd vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* gap delay, two inverters a side
+xdk1_p dk1 ck0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ minimum load on ck0
+xdk1_n dk1 ck0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdk2_p ckd dk1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdk2_n ckd dk1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdb1_p db1 ckb0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ mirror of the ck side
+xdb1_n db1 ckb0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdb2_p ckbd db1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xdb2_n ckbd db1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* trunk wiring to the branch drivers
+xcw_ck0 ck0 vssd cparasitic c=8f $ 40 um of trunk
+xcw_ckb0 ckb0 vssd cparasitic c=8f $ 40 um of trunk
+
+* Branch drivers are scaled with their loads (slice 7 cells and spine, middle 15, LSB 3),
+* so every branch has the same RC and the same edge time.
+* slice branch
+xsk1_p sk1 ck0 vddd vddd sg13_lv_pmos w=1.9u l=0.13u ng=1
+xsk1_n sk1 ck0 vssd vssd sg13_lv_nmos w=0.95u l=0.13u ng=1
+xsk2_p cks sk1 vddd vddd sg13_lv_pmos w=6.4u l=0.13u ng=4
+xsk2_n cks sk1 vssd vssd sg13_lv_nmos w=3.2u l=0.13u ng=2
+xsb1_p sb1 ckb0 vddd vddd sg13_lv_pmos w=1.9u l=0.13u ng=1
+xsb1_n sb1 ckb0 vssd vssd sg13_lv_nmos w=0.95u l=0.13u ng=1
+xsb2_p cksb sb1 vddd vddd sg13_lv_pmos w=6.4u l=0.13u ng=4
+xsb2_n cksb sb1 vssd vssd sg13_lv_nmos w=3.2u l=0.13u ng=2
+xcw_cks cks vssd cparasitic c=20f $ 100 um from the driver to the slice spine
+xcw_cksb cksb vssd cparasitic c=20f $ 100 um from the driver to the slice spine
+
+* middle branch
+xmk1_p mk1 ck0 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
+xmk1_n mk1 ck0 vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmk2_p ckm mk1 vddd vddd sg13_lv_pmos w=13.2u l=0.13u ng=4
+xmk2_n ckm mk1 vssd vssd sg13_lv_nmos w=6.6u l=0.13u ng=2
+xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
+xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmb2_p ckmb mb1 vddd vddd sg13_lv_pmos w=13.2u l=0.13u ng=4
+xmb2_n ckmb mb1 vssd vssd sg13_lv_nmos w=6.6u l=0.13u ng=2
+xcw_ckm ckm vssd cparasitic c=60f $ 300 um run along the 15 middle cells
+xcw_ckmb ckmb vssd cparasitic c=60f $ 300 um run along the 15 middle cells
+
+* LSB branch
+xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xlk1_n lk1 ck0 vssd vssd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlk2_p ckl lk1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xlk2_n ckl lk1 vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xcw_ckl ckl vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
+xcw_cklb cklb vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
+.ends kd_clkdrv

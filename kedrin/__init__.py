@@ -1,0 +1,1 @@
+"""Kedrin 10-bit current-steering DAC."""

@@ -1,0 +1,129 @@
+"""Sine bench figures."""
+
+import os
+import sys
+
+import numpy as np
+
+from kedrin import sine
+from kedrin.measure.edges import crossings
+from kedrin.measure.io import read_wrdata
+from kedrin.measure.spectrum import coherent, hold, ideal_codes
+
+OUTPUT_FILE = "sine_out.dat"
+OUTPUT_COLUMNS = ["ia", "ib", "idda", "iddd", "vdda", "vddd"]
+TIMING_FILE = "sine_timing.dat"
+CLOCKS = {"cks": range(0, 7), "ckm": range(7, 22), "ckl": range(22, 25)}
+TIMING_COLUMNS = list(CLOCKS) + [f"t{k}" for k in range(25)]
+
+
+def window_mean(t, x):
+    """Mean of x over the record window, by the trapezoid rule."""
+    inside = (t >= sine.WINDOW_START) & (t <= sine.WINDOW_STOP)
+    grid = np.concatenate(([sine.WINDOW_START], t[inside], [sine.WINDOW_STOP]))
+    values = np.interp(grid, t, x)
+    return np.trapezoid(values, grid) / (sine.WINDOW_STOP - sine.WINDOW_START)
+
+
+def spectrum_figures(data):
+    """Differential and single-ended spectra of the output currents."""
+    t = data["time"]
+    differential = coherent(t, data["ia"] - data["ib"], sine.WINDOW_START, sine.PERIOD,
+                            samples=sine.SAMPLES, cycles=sine.CYCLES)
+    single = coherent(t, data["ia"], sine.WINDOW_START, sine.PERIOD,
+                      samples=sine.SAMPLES, cycles=sine.CYCLES)
+    held_t, held_x = hold(ideal_codes(sine.SAMPLES, sine.CYCLES, sine.BITS), sine.PERIOD)
+    ideal = coherent(held_t, held_x, 0.0, sine.PERIOD, samples=sine.SAMPLES, cycles=sine.CYCLES)
+    return differential, single, ideal
+
+
+def master_margins(timing, vdd):
+    """Smallest setup and hold time of the data at the masters, in ns.
+
+    A master closes on the falling edge of its branch clock. Setup runs from a
+    data edge to the next falling edge, hold from the falling edge before it.
+    """
+    t = timing["time"]
+    setup, hold_time = [], []
+    for clock, cells in CLOCKS.items():
+        falls = crossings(t, timing[clock], vdd / 2, "fall")
+        if falls.size < 2:
+            raise ValueError(f"clock {clock} falls {falls.size} times, expected many")
+        for cell in cells:
+            for edge in crossings(t, timing[f"t{cell}"], vdd / 2, "both"):
+                later = falls[falls > edge]
+                earlier = falls[falls <= edge]
+                if later.size:
+                    setup.append(later[0] - edge)
+                if earlier.size:
+                    hold_time.append(edge - earlier[-1])
+    if not setup or not hold_time:
+        raise ValueError("no data edge reached the masters")
+    return 1e9 * min(setup), 1e9 * min(hold_time)
+
+
+def plot(differential, single, ideal, path):
+    """Write the spectrum plot beside the run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bins = np.arange(1, sine.SAMPLES // 2 + 1)
+    frequency = bins / (sine.SAMPLES * sine.PERIOD) / 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for result, label, style in ((differential, "differential", "o-"),
+                                 (single, "IOUTA alone", "s-"),
+                                 (ideal, "ideal codes", "x:")):
+        power = result["spectrum"][1:]
+        level = 10 * np.log10(np.maximum(power / power[sine.CYCLES - 1], 1e-15))
+        axis.plot(frequency, level, style, markersize=3, linewidth=0.8, label=label)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dBc)")
+    axis.set_ylim(-110, 5)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"reading the sine run in {folder}")
+    data = read_wrdata(os.path.join(folder, OUTPUT_FILE), OUTPUT_COLUMNS)
+    timing = read_wrdata(os.path.join(folder, TIMING_FILE), TIMING_COLUMNS)
+    if data["time"][-1] < sine.WINDOW_STOP:
+        raise ValueError(f"the run stops at {data['time'][-1]:.4g} s, before the window ends")
+
+    # Spectra
+    differential, single, ideal = spectrum_figures(data)
+    print(f"sfdr_dbc = {differential['sfdr_dbc']:.2f}")
+    print(f"sndr_db = {differential['sndr_db']:.2f}")
+    print(f"hd2_dbc = {differential['hd2_dbc']:.2f}")
+    print(f"hd2_se_dbc = {single['hd2_dbc']:.2f}")
+    print(f"sfdr_se_dbc = {single['sfdr_dbc']:.2f}")
+    print(f"sfdr_ideal_dbc = {ideal['sfdr_dbc']:.2f}")
+
+    # Full scale and power
+    t = data["time"]
+    full_scale = window_mean(t, data["ia"] + data["ib"])
+    power = -window_mean(t, data["idda"] * data["vdda"] + data["iddd"] * data["vddd"])
+    print(f"ifs_ma = {1e3 * full_scale:.4f}")
+    print(f"power_mw = {1e3 * power:.4f}")
+
+    # Master timing
+    vdd = float(np.median(data["vddd"]))
+    setup, hold_time = master_margins(timing, vdd)
+    print(f"setup_margin_ns = {setup:.3f}")
+    print(f"hold_margin_ns = {hold_time:.3f}")
+
+    plot(differential, single, ideal, os.path.join(folder, "spectrum.png"))
+    print("wrote spectrum.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError) as error:
+        print(f"sine: {error}", file=sys.stderr)
+        sys.exit(1)

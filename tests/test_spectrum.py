@@ -1,0 +1,114 @@
+"""Tests for kedrin.measure.spectrum."""
+
+import numpy as np
+import pytest
+
+from kedrin.measure.spectrum import coherent, hold, ideal_codes
+
+PERIOD = 5e-9
+SAMPLES = 128
+RECORD = PERIOD * SAMPLES
+
+
+def tone(spurs, t0=0.0, offset=0.0, points_per_sample=200, extra=0.0):
+    """Bin-7 tone of amplitude 1 with spurs {bin: dBc}, on a fine grid."""
+    t = np.linspace(t0 - extra, t0 + RECORD + extra,
+                    int(SAMPLES * points_per_sample * (1 + 2 * extra / RECORD)) + 1)
+    x = offset + np.sin(2 * np.pi * 7 * (t - t0) / RECORD + 0.4)
+    for number, (spur_bin, dbc) in enumerate(spurs.items()):
+        phase = 1.1 + 0.7 * number
+        x += 10 ** (dbc / 20) * np.sin(2 * np.pi * spur_bin * (t - t0) / RECORD + phase)
+    return t, x
+
+
+def db_sum(*dbc):
+    return -10 * np.log10(sum(10 ** (value / 10) for value in dbc))
+
+
+def test_hd2_and_spur_known_levels():
+    print("HD2 at -60 dBc, bin 21 at -70 dBc")
+    t, x = tone({14: -60.0, 21: -70.0})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["fundamental_bin"] == 7
+    assert result["hd2_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert result["sfdr_dbc"] == pytest.approx(60.0, abs=0.01)
+    assert result["sndr_db"] == pytest.approx(db_sum(-60.0, -70.0), abs=0.01)
+    assert len(result["spectrum"]) == 65
+    assert result["spectrum"][7] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_spur_larger_than_hd2():
+    print("HD2 at -70 dBc, bin 21 at -60 dBc")
+    t, x = tone({14: -70.0, 21: -60.0})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["hd2_dbc"] == pytest.approx(-70.0, abs=0.01)
+    assert result["sfdr_dbc"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_window_starts_at_t0_and_ignores_dc():
+    print("window at 40 ns inside a longer record, with an offset")
+    t, x = tone({14: -55.0, 21: -65.0}, t0=40e-9, offset=0.7, extra=30e-9)
+    result = coherent(t, x, 40e-9, PERIOD)
+    assert result["hd2_dbc"] == pytest.approx(-55.0, abs=0.01)
+    assert result["sfdr_dbc"] == pytest.approx(55.0, abs=0.01)
+    assert result["sndr_db"] == pytest.approx(db_sum(-55.0, -65.0), abs=0.01)
+
+
+def test_bins_one_to_sixty_four_count():
+    t, x = tone({14: -70.0, 64: -50.0, 1: -65.0})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["sfdr_dbc"] == pytest.approx(50.0, abs=0.01)
+    assert result["sndr_db"] == pytest.approx(db_sum(-70.0, -50.0, -65.0), abs=0.01)
+
+
+def test_bins_above_sixty_four_do_not_count():
+    t, x = tone({14: -70.0, 66: -40.0})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["sfdr_dbc"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_ideal_codes_are_a_full_scale_sine():
+    codes = ideal_codes()
+    assert codes.shape == (128,)
+    assert codes.dtype.kind == "i"
+    assert codes.min() == 0 and codes.max() == 1023
+    assert np.array_equal(codes[64:], 1023 - codes[:64])
+    assert np.array_equal(codes, ideal_codes(128, 7, 10))
+
+
+def test_ideal_codes_floor():
+    print("spectrum of the ideal codes held for one sample")
+    t, x = hold(ideal_codes(), PERIOD)
+    result = coherent(t, x, 0.0, PERIOD)
+    print(f"ideal SFDR {result['sfdr_dbc']:.2f} dBc, SNDR {result['sndr_db']:.2f} dB")
+    assert 68.0 < result["sfdr_dbc"] < 74.0
+    assert 61.0 < result["sndr_db"] < 64.0
+
+
+def test_window_outside_waveform_raises():
+    t, x = tone({})
+    with pytest.raises(ValueError, match="window"):
+        coherent(t, x, 1e-9, PERIOD)
+
+
+def test_silent_input_raises():
+    t = np.linspace(0, RECORD, 1001)
+    with pytest.raises(ValueError, match="fundamental"):
+        coherent(t, np.zeros_like(t), 0.0, PERIOD)
+
+
+@pytest.mark.parametrize("t, x", [
+    ([], []),
+    ([0.0, 1.0], [0.0]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("inf"), 2.0]),
+])
+def test_garbled_waveform_raises(t, x):
+    with pytest.raises(ValueError):
+        coherent(t, x, 0.0, 0.001)
+
+
+def test_bad_period_raises():
+    t, x = tone({})
+    with pytest.raises(ValueError, match="period"):
+        coherent(t, x, 0.0, -PERIOD)
