@@ -72,17 +72,39 @@ vmeter_b ioutb load_b 0
 rload_b load_b 0 100
 cload_b load_b 0 2p
 
+* Solve with KLU at reltol 1e-3, because the whole DAC at the sign-off
+* options (sparse, reltol 1e-4) takes about 40 minutes of CPU.
+.option klu reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeter_a) i(vmeter_b) i(vdda) i(vddd) v(vdda) v(vddd)
-+ v(xdac.cks) v(xdac.ckm) v(xdac.ckl) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
++ v(xdac.cks) v(xdac.ckm) v(xdac.ckl)
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
++ v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
++ @n.xdac.xarray.xs0_0.nsg13_lv_pmos[vds] @n.xdac.xarray.xs0_0.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xc0.nsg13_lv_pmos[vds] @n.xdac.xarray.xc0.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xs7.nsg13_lv_pmos[vds] @n.xdac.xarray.xs7.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xc7.nsg13_lv_pmos[vds] @n.xdac.xarray.xc7.nsg13_lv_pmos[vdss]
 
 * Record window ends at 690 ns
-tran 10p 692n 0 40p
+tran 10p 692n 0 100p
+rusage all
+
+* Outputs and supplies
 wrdata sine_out.dat i(vmeter_a) i(vmeter_b) i(vdda) i(vddd) v(vdda) v(vddd)
+
+* Clocks and data at the masters
 wrdata sine_timing.dat v(xdac.cks) v(xdac.ckm) v(xdac.ckl)
-+ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
++ v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
+
+* Saturation of the sources and cascodes of MSB cell 0 and middle cell 7
+wrdata sine_margins.dat @n.xdac.xarray.xs0_0.nsg13_lv_pmos[vds] @n.xdac.xarray.xs0_0.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xc0.nsg13_lv_pmos[vds] @n.xdac.xarray.xc0.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xs7.nsg13_lv_pmos[vds] @n.xdac.xarray.xs7.nsg13_lv_pmos[vdss]
++ @n.xdac.xarray.xc7.nsg13_lv_pmos[vds] @n.xdac.xarray.xc7.nsg13_lv_pmos[vdss]
 echo "sine run written"
 .endc
 

@@ -80,3 +80,34 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="missing"):
         post.main()
+
+
+def _margins(offset):
+    t = np.linspace(0.0, sine.WINDOW_STOP + 1e-9, 2001)
+    margins = {"time": t}
+    for index, device in enumerate(post.MARGIN_DEVICES):
+        margins[f"{device}_vds"] = 0.3 + 0.01 * index + np.zeros_like(t)
+        margins[f"{device}_vdss"] = 0.2 + np.zeros_like(t)
+    # A dip before the window must not count, one inside it must
+    margins["msb_source_vds"][t < sine.WINDOW_START] = 0.0
+    margins["mid_cascode_vds"][np.argmin(np.abs(t - sine.WINDOW_START - offset))] = 0.25
+    return margins
+
+
+@pytest.mark.parametrize("offset", [100e-9, 500e-9])
+def test_saturation_margins_known_answer(offset):
+    result = post.saturation_margins(_margins(offset))
+    assert result["msb_source"] == pytest.approx(100.0)
+    assert result["msb_cascode"] == pytest.approx(110.0)
+    assert result["mid_source"] == pytest.approx(120.0)
+    assert result["mid_cascode"] == pytest.approx(50.0)
+
+
+def test_saturation_margins_fail_outside_the_window():
+    t = np.linspace(0.0, 10e-9, 11)
+    margins = {"time": t}
+    for device in post.MARGIN_DEVICES:
+        margins[f"{device}_vds"] = np.ones_like(t)
+        margins[f"{device}_vdss"] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="window"):
+        post.saturation_margins(margins)

@@ -1,22 +1,17 @@
 """Latch bench figures: failed writes and the rising-node margin."""
 
 import os
-import sys
 
 import numpy as np
 
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
+from kedrin.post.common import exit_on_error
 
 DATA_FILE = "latch.dat"
 COLUMNS = ["clk", "d", "qa", "qb", "ga", "gb", "vddd"]
 WRITES_EACH = 8
 FIRST_WRITE_NS = 2.0
-
-
-def fail(message):
-    print(f"latch: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def value_at(t, v, when):
@@ -35,12 +30,8 @@ def write_margin(t, rising, falling, start, stop, vdd):
     return value_at(t, rising, done[0]) - level
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        wave = read_wrdata(os.path.join(folder, DATA_FILE), COLUMNS)
-    except ValueError as error:
-        fail(str(error))
+def latch_figures(wave):
+    """Failed writes and the smallest rising-node margin (mV) of a latch record."""
     t = wave["time"]
     vdd = float(np.median(wave["vddd"]))
     half = 0.5 * vdd
@@ -82,12 +73,18 @@ def main():
                 margins.append(margin)
 
     if written[0] < WRITES_EACH or written[1] < WRITES_EACH:
-        fail(f"expected {WRITES_EACH} writes of each value, found {written}")
+        raise ValueError(f"expected {WRITES_EACH} writes of each value, found {written}")
     if not margins:
-        fail("no write flipped the latch, so no rising-node margin")
+        raise ValueError("no write flipped the latch, so no rising-node margin")
+    return {"failed_writes": failed, "rise_margin_mv": 1e3 * min(margins)}
 
-    print(f"failed_writes = {failed}")
-    print(f"rise_margin_mv = {1e3 * min(margins):.1f}")
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with exit_on_error("latch"):
+        figures = latch_figures(read_wrdata(os.path.join(folder, DATA_FILE), COLUMNS))
+    print(f"failed_writes = {figures['failed_writes']}")
+    print(f"rise_margin_mv = {figures['rise_margin_mv']:.1f}")
 
 
 if __name__ == "__main__":

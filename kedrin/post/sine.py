@@ -1,7 +1,6 @@
 """Sine bench figures."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -9,12 +8,16 @@ from kedrin import sine
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
 from kedrin.measure.spectrum import coherent, hold, ideal_codes
+from kedrin.post.common import exit_on_error
 
 OUTPUT_FILE = "sine_out.dat"
 OUTPUT_COLUMNS = ["ia", "ib", "idda", "iddd", "vdda", "vddd"]
 TIMING_FILE = "sine_timing.dat"
 CLOCKS = {"cks": range(0, 7), "ckm": range(7, 22), "ckl": range(22, 25)}
 TIMING_COLUMNS = list(CLOCKS) + [f"t{k}" for k in range(25)]
+MARGIN_FILE = "sine_margins.dat"
+MARGIN_DEVICES = ["msb_source", "msb_cascode", "mid_source", "mid_cascode"]
+MARGIN_COLUMNS = [f"{device}_{quantity}" for device in MARGIN_DEVICES for quantity in ("vds", "vdss")]
 
 
 def window_mean(t, x):
@@ -62,6 +65,17 @@ def master_margins(timing, vdd):
     return 1e9 * min(setup), 1e9 * min(hold_time)
 
 
+def saturation_margins(margins):
+    """Smallest V_DS less V_DSAT (the model's vdss) of each device over the window, in mV."""
+    t = margins["time"]
+    inside = (t >= sine.WINDOW_START) & (t <= sine.WINDOW_STOP)
+    if not inside.any():
+        raise ValueError("no margin sample inside the record window")
+    return {device: 1e3 * float(np.min(margins[f"{device}_vds"][inside]
+                                      - margins[f"{device}_vdss"][inside]))
+            for device in MARGIN_DEVICES}
+
+
 def plot(differential, single, ideal, path):
     """Write the spectrum plot beside the run."""
     import matplotlib
@@ -92,6 +106,7 @@ def main():
     print(f"reading the sine run in {folder}")
     data = read_wrdata(os.path.join(folder, OUTPUT_FILE), OUTPUT_COLUMNS)
     timing = read_wrdata(os.path.join(folder, TIMING_FILE), TIMING_COLUMNS)
+    margins = read_wrdata(os.path.join(folder, MARGIN_FILE), MARGIN_COLUMNS)
     if data["time"][-1] < sine.WINDOW_STOP:
         raise ValueError(f"the run stops at {data['time'][-1]:.4g} s, before the window ends")
 
@@ -117,13 +132,15 @@ def main():
     print(f"setup_margin_ns = {setup:.3f}")
     print(f"hold_margin_ns = {hold_time:.3f}")
 
+    # Source and cascode saturation
+    print("margins are V_DS less the model's V_DSAT over the record, MSB cell 0 and middle cell 7")
+    for device, margin in saturation_margins(margins).items():
+        print(f"{device}_margin_mv = {margin:.1f}")
+
     plot(differential, single, ideal, os.path.join(folder, "spectrum.png"))
     print("wrote spectrum.png")
 
 
 if __name__ == "__main__":
-    try:
+    with exit_on_error("sine"):
         main()
-    except (ValueError, OSError) as error:
-        print(f"sine: {error}", file=sys.stderr)
-        sys.exit(1)

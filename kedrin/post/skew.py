@@ -1,12 +1,12 @@
 """Skew bench figures: switch-gate skew, common-node excursion and clock timing."""
 
 import os
-import sys
 
 import numpy as np
 
 from kedrin.measure.edges import crossings, pair_skew, worst
 from kedrin.measure.io import read_wrdata
+from kedrin.post.common import exit_on_error
 
 CELLS = 7
 GATE_FILE = "skew_gates.dat"
@@ -17,25 +17,15 @@ SETTLE_NS = 12.0
 EDGES_EACH = 4
 
 
-def fail(message):
-    print(f"skew: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def first_after(times, start, what):
     later = times[times > start]
     if later.size == 0:
-        fail(f"no {what} after {start * 1e9:.2f} ns")
+        raise ValueError(f"no {what} after {start * 1e9:.2f} ns")
     return later[0]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        gates = read_wrdata(os.path.join(folder, GATE_FILE), GATE_COLUMNS)
-        nodes = read_wrdata(os.path.join(folder, NODE_FILE), NODE_COLUMNS)
-    except ValueError as error:
-        fail(str(error))
+def skew_figures(gates, nodes):
+    """Gate skew, cell spread, common-node excursion and clock timing of a skew record."""
     vdd = float(np.median(nodes["vddd"]))
     half = 0.5 * vdd
     settle = SETTLE_NS * 1e-9
@@ -48,10 +38,11 @@ def main():
         try:
             pairs = pair_skew(t, gates[f"ga{k}"], gates[f"gb{k}"], half)
         except ValueError as error:
-            fail(f"cell {k}: {error}")
+            raise ValueError(f"cell {k}: {error}") from None
         pairs = [(when, skew) for when, skew in pairs if when > settle]
         if len(pairs) < EDGES_EACH:
-            fail(f"cell {k}: {len(pairs)} data edges after settling, expected {EDGES_EACH}")
+            raise ValueError(
+                f"cell {k}: {len(pairs)} data edges after settling, expected {EDGES_EACH}")
         for when, skew in pairs:
             skews.append(skew)
             # Mid-time of the pair, so cells switching in opposite directions compare fairly
@@ -70,7 +61,7 @@ def main():
     clk_falls = crossings(tn, nodes["clk"], half, "fall")
     clk_falls = clk_falls[clk_falls > settle]
     if clk_falls.size == 0:
-        fail("no falling clock edge after settling")
+        raise ValueError("no falling clock edge after settling")
     branch_skew = 0.0
     delays = []
     excursion = 0.0
@@ -91,15 +82,31 @@ def main():
             node = nodes[f"c{k}"]
             excursion = max(excursion, float(node[window].max() - np.interp(edge, tn, node)))
     if not delays:
-        fail("no gate crossing follows a falling clock edge")
+        raise ValueError("no gate crossing follows a falling clock edge")
 
     print(f"skew: {len(skews)} data edges over {CELLS} cells, VDD {vdd:.3f} V")
-    print(f"skew_ps = {abs(signed) * 1e12:.2f}")
-    print(f"skew_signed_ps = {signed * 1e12:.2f}")
-    print(f"cell_spread_ps = {spread * 1e12:.2f}")
-    print(f"cn_excursion_mv = {excursion * 1e3:.1f}")
-    print(f"branch_skew_ps = {branch_skew * 1e12:.2f}")
-    print(f"clk_to_gate_ps = {np.mean(delays) * 1e12:.1f}")
+    return {
+        "skew_ps": abs(signed) * 1e12,
+        "skew_signed_ps": signed * 1e12,
+        "cell_spread_ps": spread * 1e12,
+        "cn_excursion_mv": excursion * 1e3,
+        "branch_skew_ps": branch_skew * 1e12,
+        "clk_to_gate_ps": np.mean(delays) * 1e12,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with exit_on_error("skew"):
+        gates = read_wrdata(os.path.join(folder, GATE_FILE), GATE_COLUMNS)
+        nodes = read_wrdata(os.path.join(folder, NODE_FILE), NODE_COLUMNS)
+        figures = skew_figures(gates, nodes)
+    print(f"skew_ps = {figures['skew_ps']:.2f}")
+    print(f"skew_signed_ps = {figures['skew_signed_ps']:.2f}")
+    print(f"cell_spread_ps = {figures['cell_spread_ps']:.2f}")
+    print(f"cn_excursion_mv = {figures['cn_excursion_mv']:.1f}")
+    print(f"branch_skew_ps = {figures['branch_skew_ps']:.2f}")
+    print(f"clk_to_gate_ps = {figures['clk_to_gate_ps']:.1f}")
 
 
 if __name__ == "__main__":
