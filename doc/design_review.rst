@@ -44,9 +44,9 @@ bring it, and the item stands in ``signoff/pending``.
      - serious
      - The ss_hot corner uses low rppd, and both slow corners are in the
        headroom budget.
-     - The ``linearity`` bench prints the source and cascode saturation
-       margins at ss_hot. The ``sine`` bench will print them too once the
-       margin probe is in the whole DAC (pending).
+     - The source and cascode saturation margins (V_DS less the model's
+       V_DSAT) are printed by the ``linearity`` bench at ss_hot and by the
+       ``sine`` bench at every corner, ss_hot and ss_cold among them.
    * - R4
      - With the replica under both VBP and VBC and VBC made from a copy of
        that current, a supply ramp can leave zero current in the loop, and a

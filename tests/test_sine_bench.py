@@ -82,32 +82,39 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
         post.main()
 
 
-def _margins(offset):
-    t = np.linspace(0.0, sine.WINDOW_STOP + 1e-9, 2001)
+def _margins(dip_sample):
+    t = np.linspace(0.0, sine.WINDOW_STOP + 1e-9, 200001)
     margins = {"time": t}
     for index, device in enumerate(post.MARGIN_DEVICES):
         margins[f"{device}_vds"] = 0.3 + 0.01 * index + np.zeros_like(t)
         margins[f"{device}_vdss"] = 0.2 + np.zeros_like(t)
-    # A dip before the window must not count, one inside it must
+
+    # A dip before the window, and a glitch just after a clock edge, must not count
     margins["msb_source_vds"][t < sine.WINDOW_START] = 0.0
-    margins["mid_cascode_vds"][np.argmin(np.abs(t - sine.WINDOW_START - offset))] = 0.25
+    edge = sine.WINDOW_START + sine.PERIOD * dip_sample
+    glitch = (t > edge + 0.2e-9) & (t < edge + 1.0e-9)
+    margins["msb_cascode_vds"][glitch] = 0.0
+
+    # A settled dip lasting one whole sample must count
+    settled = (t > edge) & (t < edge + sine.PERIOD)
+    margins["mid_cascode_vds"][settled] = 0.25
     return margins
 
 
-@pytest.mark.parametrize("offset", [100e-9, 500e-9])
-def test_saturation_margins_known_answer(offset):
-    result = post.saturation_margins(_margins(offset))
+@pytest.mark.parametrize("dip_sample", [3, 100])
+def test_saturation_margins_known_answer(dip_sample):
+    result = post.saturation_margins(_margins(dip_sample))
     assert result["msb_source"] == pytest.approx(100.0)
     assert result["msb_cascode"] == pytest.approx(110.0)
     assert result["mid_source"] == pytest.approx(120.0)
     assert result["mid_cascode"] == pytest.approx(50.0)
 
 
-def test_saturation_margins_fail_outside_the_window():
+def test_saturation_margins_fail_on_a_short_record():
     t = np.linspace(0.0, 10e-9, 11)
     margins = {"time": t}
     for device in post.MARGIN_DEVICES:
         margins[f"{device}_vds"] = np.ones_like(t)
         margins[f"{device}_vdss"] = np.zeros_like(t)
-    with pytest.raises(ValueError, match="window"):
+    with pytest.raises(ValueError, match="does not cover"):
         post.saturation_margins(margins)

@@ -16,6 +16,7 @@ TIMING_FILE = "sine_timing.dat"
 CLOCKS = {"cks": range(0, 7), "ckm": range(7, 22), "ckl": range(22, 25)}
 TIMING_COLUMNS = list(CLOCKS) + [f"t{k}" for k in range(25)]
 MARGIN_FILE = "sine_margins.dat"
+SETTLED_BEFORE = 0.3e-9
 MARGIN_DEVICES = ["msb_source", "msb_cascode", "mid_source", "mid_cascode"]
 MARGIN_COLUMNS = [f"{device}_{quantity}" for device in MARGIN_DEVICES for quantity in ("vds", "vdss")]
 
@@ -66,13 +67,18 @@ def master_margins(timing, vdd):
 
 
 def saturation_margins(margins):
-    """Smallest V_DS less V_DSAT (the model's vdss) of each device over the window, in mV."""
+    """Smallest V_DS less V_DSAT (the model's vdss) of each device over the record, in mV.
+
+    Each sample is read 0.3 ns before the falling clock edge that ends it, where
+    the cell has settled, so the switching glitch (the skew bench's common-node
+    excursion) does not count as lost headroom.
+    """
     t = margins["time"]
-    inside = (t >= sine.WINDOW_START) & (t <= sine.WINDOW_STOP)
-    if not inside.any():
-        raise ValueError("no margin sample inside the record window")
-    return {device: 1e3 * float(np.min(margins[f"{device}_vds"][inside]
-                                      - margins[f"{device}_vdss"][inside]))
+    instants = sine.WINDOW_START + sine.PERIOD * np.arange(1, sine.SAMPLES + 1) - SETTLED_BEFORE
+    if instants[-1] > t[-1] or instants[0] < t[0]:
+        raise ValueError("the margin record does not cover the sine record")
+    return {device: 1e3 * float(np.min(np.interp(instants, t, margins[f"{device}_vds"])
+                                      - np.interp(instants, t, margins[f"{device}_vdss"])))
             for device in MARGIN_DEVICES}
 
 
@@ -133,7 +139,7 @@ def main():
     print(f"hold_margin_ns = {hold_time:.3f}")
 
     # Source and cascode saturation
-    print("margins are V_DS less the model's V_DSAT over the record, MSB cell 0 and middle cell 7")
+    print("margins are V_DS less the model's V_DSAT of MSB cell 0 and middle cell 7, settled at every sample")
     for device, margin in saturation_margins(margins).items():
         print(f"{device}_margin_mv = {margin:.1f}")
 

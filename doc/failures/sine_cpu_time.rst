@@ -1,0 +1,41 @@
+Sine bench CPU time
+===================
+
+The first ``sine`` run of the whole DAC at tt did not finish within the
+bench's 20 minutes. The DAC holds about 1,300 PSP transistors, and every
+Newton iteration costs about 6.4 ms of one core. A 40 ns piece of the record
+took 145 s with the sign-off options (sparse solver, reltol 1e-4, 40 ps
+largest step), which puts the 692 ns record near 42 minutes.
+
+The deck now sets ``.option klu reltol=1e-3`` and a 100 ps largest step. Two
+scratch runs of the whole record at tt, with an earlier ``kd_lds`` sizing and
+otherwise the same circuit, compare the two tolerances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, reltol
+     - CPU (s)
+     - SFDR (dBc)
+     - SNDR (dB)
+     - HD2 single-ended (dBc)
+     - Power (mW)
+   * - KLU, 1e-4
+     - 1966
+     - 60.03
+     - 52.10
+     - −58.35
+     - 4.267
+   * - KLU, 1e-3
+     - 1007
+     - 59.84
+     - 51.91
+     - −60.30
+     - 4.263
+
+SFDR, SNDR and power agree within 0.2 dB and 0.1 %, so the looser tolerance
+stands for the rows. Single-ended HD2 moves by 2 dB, which is most of the
+3 dB that the model's agreement goal allows, so the model comparison must be
+made against a run at reltol 1e-4 or the difference carried in its error.
+A run at one corner still takes about 16 minutes of CPU, over the 10 minutes
+planned, and the bench's limit is 30 minutes.
