@@ -26,7 +26,35 @@ fed from the source gate line sets the cascode gates.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one
+`signoff run signoff/kedrin.toml` at commit `edcb901`. The saturation margins
+were read again from the same runs by the `sine` post script as it now stands
+(at settled instants). Rows that are missed are in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| SFDR, differential, 10.9375 MHz (dBc) | ≥ 55 | 69.4 | 59.2 | 66.4 | 52.1 (missed) |
+| SNDR (dB) | ≥ 50 | 59.1 | 51.8 | 57.5 | 44.8 (missed) |
+| HD2, differential (dBc), stretch | ≤ −65 at tt | −91.2 | −81.7 | −84.9 | −86.8 |
+| HD2, IOUTA alone (dBc) | none | −47.2 | −59.9 | −58.8 | −47.3 |
+| Full scale (mA) | 1.96 to 2.04 at tt | 2.004 | 2.199 | 2.230 | 1.830 |
+| Power, decoder excluded (mW) | ≤ 7 at tt | 4.24 | 3.89 | 3.90 | 4.63 |
+| Switch-gate skew (ps) | ≤ 5 | 1.9 | 7.3 (missed) | 0.3 | 6.0 (missed) |
+| Failed latch writes, 200 samples | 0 | | 0 | 0 | |
+| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | |
+| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | |
+
+The ideal codes of the 128-sample record alone give 71.0 dBc SFDR. The
+smallest setup and hold times of the data at the masters are 2.11 ns and
+2.62 ns over the four corners. The source and cascode of an MSB cell keep
+46 and 208 mV over their saturation voltage at tt, and 32 and 28 mV at
+ss_hot.
+
+![Spectrum of the sine at tt, schematic](doc/plots/sine_spectrum_tt.png)
+
+The plot is written by the `sine` bench's post script (`kedrin/post/sine.py`)
+beside every run, and `make sine` copies it to `build/sine_spectrum.png`.
+This copy is from the tt run above.
 
 ## Running it
 
