@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from kedrin.post import latch
+from wrdata_files import garble as spoil
+from wrdata_files import write_wrdata as write_columns
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -72,10 +74,7 @@ def margin_mv(rise_time):
 
 
 def write_wrdata(path, wave):
-    names = ["time"] + latch.COLUMNS
-    rows = np.column_stack([wave[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    write_columns(path, wave, latch.COLUMNS)
 
 
 ALTERNATE = [1, 0] * 8
@@ -158,12 +157,7 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
 def test_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys, garble):
     path = tmp_path / latch.DATA_FILE
     write_wrdata(path, latch_record(ALTERNATE))
-    lines = path.read_text().splitlines()
-    if garble == "text":
-        lines[40] = lines[40].replace("e", "x", 3)
-    else:
-        lines[40] = " ".join(lines[40].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
+    spoil(path, garble)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as exit_info:
         latch.main()

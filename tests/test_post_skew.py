@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from kedrin.post import skew
+from wrdata_files import garble as spoil
+from wrdata_files import write_wrdata
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -76,13 +78,6 @@ def skew_record(skews=None, shifts=None, branches=None, bumps=None, stop=STOP):
     gates = {"time": t, **{name: sampled[name] for name in skew.GATE_COLUMNS}}
     nodes = {"time": t, **{name: sampled[name] for name in skew.NODE_COLUMNS}}
     return gates, nodes
-
-
-def write_wrdata(path, wave, names):
-    names = ["time"] + names
-    rows = np.column_stack([wave[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_record(folder, gates, nodes):
@@ -171,13 +166,7 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys, missing):
 @pytest.mark.parametrize("name, garble", [(skew.GATE_FILE, "text"), (skew.NODE_FILE, "columns")])
 def test_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys, name, garble):
     write_record(tmp_path, *skew_record())
-    path = tmp_path / name
-    lines = path.read_text().splitlines()
-    if garble == "text":
-        lines[40] = lines[40].replace("e", "x", 3)
-    else:
-        lines[40] = " ".join(lines[40].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
+    spoil(tmp_path / name, garble)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as exit_info:
         skew.main()
