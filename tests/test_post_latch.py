@@ -1,5 +1,8 @@
 """Tests for the latch bench post-processing."""
 
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -7,6 +10,7 @@ from kedrin.post import latch
 from wrdata_files import garble as spoil
 from wrdata_files import write_wrdata as write_columns
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.2
 PERIOD = 5e-9
 CLOCK_EDGE = 50e-12
@@ -61,8 +65,6 @@ def latch_record(bits, rise_times=None, stuck=None):
         "d": piecewise(data, t),
         "qa": piecewise(nodes["qa"], t),
         "qb": piecewise(nodes["qb"], t),
-        "ga": np.zeros_like(t),
-        "gb": np.full_like(t, VDD),
         "vddd": np.full_like(t, VDD),
     }
 
@@ -77,7 +79,21 @@ def write_wrdata(path, wave):
     write_columns(path, wave, latch.COLUMNS)
 
 
-ALTERNATE = [1, 0] * 8
+def simulator_log(*notes):
+    """An ngspice batch log whose operating point came after the given notes."""
+    lines = ["Note: No compatibility mode selected!", "", "Circuit: * latch", ""]
+    lines += list(notes)
+    lines += ["", "Initial Transient Solution", "--------------------------", "",
+              "Node                                   Voltage", "xcell.qa      1.08", ""]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, wave, log=None):
+    write_wrdata(folder / latch.DATA_FILE, wave)
+    (folder / latch.LOG_FILE).write_text(simulator_log() if log is None else log)
+
+
+ALTERNATE = [1, 0] * 4
 
 
 def test_margin_formula():
@@ -86,16 +102,16 @@ def test_margin_formula():
 
 
 def test_settled_writes_pass():
-    print("16 alternating writes, every node settles")
+    print("8 alternating writes, every node settles")
     figures = latch.latch_figures(latch_record(ALTERNATE))
     assert figures["failed_writes"] == 0
     assert figures["rise_margin_mv"] == pytest.approx(140.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("slow", [0, 1, 15])
+@pytest.mark.parametrize("slow", [0, 1, 7])
 def test_margin_is_the_slowest_write(slow):
     print(f"write {slow} rises in 300 ps, the others in 200 ps")
-    rise_times = [RISE_TIME] * 16
+    rise_times = [RISE_TIME] * 8
     rise_times[slow] = 300e-12
     figures = latch.latch_figures(latch_record(ALTERNATE, rise_times))
     assert figures["failed_writes"] == 0
@@ -109,7 +125,7 @@ def test_write_that_keeps_the_state_has_no_margin():
     assert figures["rise_margin_mv"] == pytest.approx(140.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("stuck", [5, 15])
+@pytest.mark.parametrize("stuck", [5, 7])
 def test_node_left_at_half_rail_fails(stuck, capsys):
     print(f"write {stuck} leaves its low node at 0.5 V")
     figures = latch.latch_figures(latch_record(ALTERNATE, stuck=stuck))
@@ -117,7 +133,7 @@ def test_node_left_at_half_rail_fails(stuck, capsys):
     assert figures["rise_margin_mv"] == pytest.approx(-1e3 * VDD)
     lines = [line for line in capsys.readouterr().out.splitlines()
              if line.startswith("latch: write")]
-    assert [("FAILED" in line) for line in lines] == [index == stuck for index in range(16)]
+    assert [("FAILED" in line) for line in lines] == [index == stuck for index in range(8)]
     assert "qb 0.500 V" in lines[stuck]
 
 
@@ -130,36 +146,81 @@ def test_swapped_latch_nodes_never_flip():
 
 def test_too_few_writes_of_one_value():
     with pytest.raises(ValueError, match="writes of each value"):
-        latch.latch_figures(latch_record([1, 0] * 7 + [1, 1]))
+        latch.latch_figures(latch_record([1, 0] * 3 + [1, 1]))
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    rise_times = [RISE_TIME] * 16
+    rise_times = [RISE_TIME] * 8
     rise_times[3] = 300e-12
-    write_wrdata(tmp_path / latch.DATA_FILE, latch_record(ALTERNATE, rise_times))
+    write_run(tmp_path, latch_record(ALTERNATE, rise_times))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     latch.main()
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "latch: 16 write phases, VDD 1.200 V"
-    assert lines[1] == "latch: write 1 at   2.50 ns, qa 0.000 V, qb 1.200 V, ok"
+    assert lines[0] == "latch: operating point reached directly"
+    assert lines[1] == "latch: 8 write phases, VDD 1.200 V"
+    assert lines[2] == "latch: write 1 at   2.50 ns, qa 0.000 V, qb 1.200 V, ok"
     assert lines[-2:] == ["failed_writes = 0", "rise_margin_mv = 60.0"]
 
 
-def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("missing", [latch.DATA_FILE, latch.LOG_FILE])
+def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys, missing):
+    write_run(tmp_path, latch_record(ALTERNATE))
+    (tmp_path / missing).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as exit_info:
         latch.main()
     assert exit_info.value.code == 1
-    assert "latch:" in capsys.readouterr().err
+    assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("notes, message", [
+    (["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+      "Note: Starting source stepping", "Note: Source stepping completed"], "not reached directly"),
+    (["Note: Starting true gmin stepping"], "not reached directly"),
+    (["Warning: source stepping failed", "Note: Transient op started",
+      "Note: Transient op finished successfully"], "not reached directly"),
+    (["Warning : IC on non-existent node - xcell.m, ignored"], "node that is missing"),
+    (["Warning : Nodeset on non-existent node - xclock.ck0, ignored"], "node that is missing"),
+])
+def test_main_fails_unless_the_operating_point_is_direct(tmp_path, monkeypatch, capsys,
+                                                         notes, message):
+    print(f"log notes: {notes}")
+    write_run(tmp_path, latch_record(ALTERNATE), simulator_log(*notes))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as exit_info:
+        latch.main()
+    assert exit_info.value.code == 1
+    assert message in capsys.readouterr().err
+
+
+def test_main_fails_without_an_operating_point(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, latch_record(ALTERNATE), "Error: no such vector\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as exit_info:
+        latch.main()
+    assert exit_info.value.code == 1
+    assert "no initial transient solution" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("garble", ["text", "columns"])
 def test_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys, garble):
     path = tmp_path / latch.DATA_FILE
-    write_wrdata(path, latch_record(ALTERNATE))
+    write_run(tmp_path, latch_record(ALTERNATE))
     spoil(path, garble)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as exit_info:
         latch.main()
     assert exit_info.value.code == 1
     assert "row" in capsys.readouterr().err
+
+
+def test_deck_writes_what_the_post_script_reads():
+    deck = open(os.path.join(ROOT, "benches", "latch.sp")).read().lower()
+    wrdata = re.search(r"^wrdata latch\.dat (.*)$", deck, re.MULTILINE).group(1).split()
+    assert [re.sub(r"^v\((?:xcell\.)?(\w+)\)$", r"\1", name) for name in wrdata] == latch.COLUMNS
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n$", deck, re.MULTILINE).group(1))
+    last_close = 2 * latch.WRITES_EACH * 5.0
+    print(f"transient stops at {stop} ns, last write phase closes at {last_close} ns")
+    assert last_close < stop < last_close + 0.5
+    initial = re.search(r"^\.ic (.*)$", deck, re.MULTILINE).group(1)
+    assert sorted(re.findall(r"v\(xcell\.(\w+)\)", initial)) == ["m", "mb", "qa", "qb"]

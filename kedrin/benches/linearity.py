@@ -1,4 +1,4 @@
-"""Static linearity of the source array over every code."""
+"""Static linearity of the source array over every code, by superposition."""
 
 import os
 import re
@@ -8,15 +8,19 @@ import sys
 import numpy as np
 
 from kedrin.measure.io import read_wrdata
-from kedrin.measure.linearity import dnl_inl
+from kedrin.measure.linearity import CODES, code_levels, dnl_inl, steering, worst
 
-CODES = 1024
+CELLS = 25
 MSB_CELLS = range(0, 7)
 MIDDLE_CELLS = range(7, 22)
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
 GATE_RESISTANCE = 1000.0
-SUBSTEPS = 2
+LOAD = 100.0
+SWEEP_STEP = 0.005
+ON_SHIFTS = (-0.27, 0.02)
+OFF_SHIFTS = (-0.02, 0.27)
+FULL_SCALE_TOLERANCE_LSB = 0.1
 
 
 class BenchError(Exception):
@@ -36,36 +40,6 @@ def switch_kind(cell):
     if cell in MIDDLE_CELLS:
         return "kd_sw_mid"
     return "kd_sw_lsb"
-
-
-def steering_level(cell, code):
-    """Expression, 1 while the cell steers to IOUTA at an integer code, else 0."""
-    if cell in MSB_CELLS:
-        return f"(floor(({code})/128) > {cell + 0.5})"
-    if cell in MIDDLE_CELLS:
-        return f"(floor((({code}) - 128*floor(({code})/128))/8) > {cell - 6.5})"
-    weight = {22: 4, 23: 2, 24: 1}[cell]
-    return f"(floor(({code})/{weight}) - 2*floor(({code})/{2 * weight}) > 0.5)"
-
-
-def gate_expressions(cell):
-    """Gate voltages of the cell's switch pair along the swept code.
-
-    Between two integer codes the switch that turns on moves in the first
-    half step and the one that turns off in the second, so the common node
-    never sees both switches off. Newton then settles each point in a few
-    iterations, where a direct swap of both gates took about twenty.
-    """
-    low = "floor(v(code)+1e-6)"
-    fraction = f"(v(code)-{low})"
-    first = f"min(1, 2*{fraction})"
-    second = f"max(0, 2*{fraction}-1)"
-    start = steering_level(cell, low)
-    end = steering_level(cell, f"({low}+1)")
-    change = f"({end} - {start})"
-    on_a = f"({start} + max({change}, 0)*{first} + min({change}, 0)*{second})"
-    on_b = f"(1 - {start} + max(-{change}, 0)*{first} + min(-{change}, 0)*{second})"
-    return f"{{vdd}}*(1 - {on_a})", f"{{vdd}}*(1 - {on_b})"
 
 
 def array_devices(netlist_path):
@@ -118,9 +92,15 @@ def device_vector(instance, parameter):
     return f"@n.xarr.{instance}.nsg13_lv_pmos[{parameter}]"
 
 
-def write_deck(path, header, netlist, cells, replica, internal_nodes):
+def sweep_command(shifts):
+    first, last = shifts
+    return f"dc vshifta {first:g} {last:g} {SWEEP_STEP:g}"
+
+
+def write_deck(path, header, netlist, vdd, cells, replica, internal_nodes):
+    currents = " ".join(f"i(vcell{k})" for k in range(CELLS))
     text = []
-    text.append("Kedrin linearity code sweep")
+    text.append("Kedrin linearity cell currents")
     text.append(f".include {header}")
     text.append(f".include {netlist}")
     text.append("")
@@ -130,42 +110,44 @@ def write_deck(path, header, netlist, cells, replica, internal_nodes):
     text.append("rreference vrefs vref 50")
     text.append("")
     text.append("* blocks")
-    text.append("xarr vdda vrg vbp vbc rep " + " ".join(f"c{k}" for k in range(25)) + " kd_array")
+    text.append("xarr vdda vrg vbp vbc rep " + " ".join(f"c{k}" for k in range(CELLS)) + " kd_array")
     text.append("xamp vdda 0 vref vrg vbp rep kd_refamp")
     text.append("xcas vdda 0 vbp vbc kd_casbias")
     text.append("")
-    text.append("* code decoding on the bench, each gate through its own resistor")
-    text.append("vcode code 0 0")
-    for cell in range(25):
-        gate_a, gate_b = gate_expressions(cell)
-        text.append(f"bga{cell} gas{cell} 0 v = {gate_a}")
-        text.append(f"bgb{cell} gbs{cell} 0 v = {gate_b}")
-        text.append(f"rga{cell} gas{cell} ga{cell} {GATE_RESISTANCE:g}")
-        text.append(f"rgb{cell} gbs{cell} gb{cell} {GATE_RESISTANCE:g}")
-        text.append(f"xsw{cell} c{cell} ga{cell} gb{cell} outa outb vdda {switch_kind(cell)}")
+    text.append("* switches, gates set from the bench")
+    text.append("* Each cell reaches IOUTA through its own 0 V source, which reads its current.")
+    text.append("vgatea gatea 0 0")
+    text.append("vgateb gateb 0 {vdd}")
+    for cell in range(CELLS):
+        text.append(f"rga{cell} gatea ga{cell} {GATE_RESISTANCE:g}")
+        text.append(f"rgb{cell} gateb gb{cell} {GATE_RESISTANCE:g}")
+        text.append(f"xsw{cell} c{cell} ga{cell} gb{cell} outa{cell} outb vdda {switch_kind(cell)}")
+        text.append(f"vcell{cell} outa{cell} outa 0")
     text.append("")
-    text.append("* output loads")
-    text.append("rloada outa sensea 100")
-    text.append("vsensea sensea 0 0")
+    text.append("* Load IOUTA through a source that shifts its voltage in the sweeps. It is 0 V")
+    text.append("* at the operating point, where the load is the real one.")
+    text.append(f"rloada outa shifta {LOAD:g}")
+    text.append("vshifta shifta 0 0")
     text.append("cloada outa 0 2p")
-    text.append("rloadb outb 0 100")
+    text.append(f"rloadb outb 0 {LOAD:g}")
     text.append("cloadb outb 0 2p")
     text.append("")
     text.append("* Start Newton near the operating point: without these guesses the first")
     text.append("* point needs several hundred gmin-stepping iterations.")
     guesses = ["v(vrg)={vdd-0.52}", "v(vbp)={vdd-0.52}", "v(vbc)={vdd-0.72}", "v(rep)=0.3"]
-    guesses += [f"v(c{k})=0.62" for k in range(25)]
+    guesses += [f"v(c{k})=0.62" for k in range(CELLS)]
     guesses += [f"v(xarr.{node})={{vdd-0.22}}" for node in internal_nodes]
     text.append(".nodeset " + " ".join(guesses))
     text.append("")
     text.append(".control")
     text.append("set wr_singlescale")
     text.append("set wr_vecnames")
-    text.append("save i(vsensea) v(rep) v(vbp) v(vbc)")
-    text.append(f"dc vcode 0 {CODES - 1} {1 / SUBSTEPS:g}")
-    text.append("wrdata levels.dat i(vsensea)")
-    text.append("alter vcode dc=1023")
+    text.append(f"save v(outa) i(vshifta) v(rep) v(vbp) v(vbc) {currents}")
+    text.append("")
+    text.append("* full scale on the real load")
     text.append("op")
+    text.append("let full_scale_current = i(vshifta)")
+    text.append("print full_scale_current")
     for vector in ["v(rep)", "v(vbp)", "v(vbc)"]:
         text.append(f"print {vector}")
     text.append(f"let replica_current = {device_vector(replica, 'ids')}")
@@ -175,10 +157,45 @@ def write_deck(path, header, netlist, cells, replica, internal_nodes):
             name = f"margin_{cell}_{role}_{instance}"
             text.append(f"let {name} = {device_vector(instance, 'vds')} - {device_vector(instance, 'vdss')}")
             text.append(f"print {name}")
+    text.append("")
+    text.append("* every cell to IOUTA, then every cell to IOUTB")
+    text.append(sweep_command(ON_SHIFTS))
+    text.append(f"wrdata cells_on.dat v(outa) {currents}")
+    text.append(f"alter vgatea dc={vdd:g}")
+    text.append("alter vgateb dc=0")
+    text.append(sweep_command(OFF_SHIFTS))
+    text.append(f"wrdata cells_off.dat v(outa) {currents}")
     text.append(".endc")
     text.append(".end")
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
+
+
+def read_sweep(path):
+    """Output voltages and cell currents of one sweep, in rising voltage."""
+    names = ["outa"] + [f"cell{k}" for k in range(CELLS)]
+    data = read_wrdata(path, names)
+    voltages = data["outa"]
+    currents = np.column_stack([data[f"cell{k}"] for k in range(CELLS)])
+    return voltages, currents
+
+
+def code_linearity(folder):
+    """IOUTA level at every code, and the worst DNL and INL, from the two cell sweeps."""
+    on_table = read_sweep(os.path.join(folder, "cells_on.dat"))
+    off_table = read_sweep(os.path.join(folder, "cells_off.dat"))
+    for name, (voltages, _) in [("on", on_table), ("off", off_table)]:
+        print(f"linearity: {name} sweep, {voltages.size} points, IOUTA at "
+              f"{voltages[0]:.4f} to {voltages[-1]:.4f} V")
+    levels = code_levels(on_table, off_table, LOAD, steering())
+    print(f"linearity: IOUTA from {levels[0] * 1e6:.3f} uA to {levels[-1] * 1e3:.4f} mA")
+
+    dnl, inl = dnl_inl(levels)
+    dnl_worst, dnl_step = worst(dnl)
+    inl_worst, inl_code = worst(inl)
+    print(f"linearity: worst DNL {dnl_worst:+.4f} LSB from code {dnl_step} to {dnl_step + 1}, "
+          f"worst INL {inl_worst:+.4f} LSB at code {inl_code}")
+    return levels, dnl_worst, inl_worst
 
 
 def printed_values(log):
@@ -202,12 +219,13 @@ def main():
 
     cells, replica, internal_nodes = array_devices(netlist)
     deck = os.path.join(folder, "linearity.sp")
-    write_deck(deck, header, netlist, cells, replica, internal_nodes)
+    write_deck(deck, header, netlist, vdd, cells, replica, internal_nodes)
     print(f"linearity: deck written to {deck}")
 
+    # Line-buffer the printed values, so that a note on stderr never lands inside a number
     log_path = os.path.join(folder, "linearity.log")
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "linearity.sp"], cwd=folder,
                                 stdout=log_file, stderr=subprocess.STDOUT)
     with open(log_path) as handle:
         log = handle.read()
@@ -217,24 +235,12 @@ def main():
         if re.search(pattern, log, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"ngspice reported a failure, see {log_path}")
 
-    # Read the IOUTA level at each code
-    data = read_wrdata(os.path.join(folder, "levels.dat"), ["iouta"])
-    expected = (CODES - 1) * SUBSTEPS + 1
-    if data["time"].size != expected:
-        raise BenchError(f"the sweep gave {data['time'].size} points, expected {expected}")
-    codes = data["time"][::SUBSTEPS]
-    levels = data["iouta"][::SUBSTEPS]
-    if not np.allclose(codes, np.arange(CODES), atol=1e-6):
-        raise BenchError("the sweep points do not fall on the integer codes")
-    print(f"linearity: IOUTA from {levels[0] * 1e6:.3f} uA to {levels[-1] * 1e3:.4f} mA")
-
-    dnl, inl = dnl_inl(levels)
-    dnl_worst = float(np.max(np.abs(dnl)))
-    inl_worst = float(np.max(np.abs(inl)))
+    # Solve the IOUTA level at each code from the cells' currents
+    levels, dnl_worst, inl_worst = code_linearity(folder)
 
     # Collect the full-scale operating point
     values = printed_values(log)
-    for name in ["replica_current", "v(vbp)", "v(vbc)"]:
+    for name in ["full_scale_current", "replica_current", "v(vbp)", "v(vbc)"]:
         if name not in values:
             raise BenchError(f"{name} missing from the full-scale operating point")
     margins = {}
@@ -246,12 +252,20 @@ def main():
             key = ("msb" if cell in MSB_CELLS else "mid", role)
             margins[key] = min(margins.get(key, np.inf), values[name])
 
+    # Check the superposition against full scale on the real load
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    error = (levels[-1] - values["full_scale_current"]) / lsb
+    print(f"linearity: full scale {values['full_scale_current'] * 1e3:.5f} mA on the load, "
+          f"{error:+.5f} LSB from the cells' sum")
+    if abs(error) > FULL_SCALE_TOLERANCE_LSB:
+        raise BenchError(f"the cells' sum misses full scale on the load by {error:.4f} LSB")
+
     print("linearity: V_DSAT is the model's own saturation voltage (PSP vdss) of each device")
     print("linearity: margins are V_DS less V_DSAT at code 1023, worst device of the segment")
-    print(f"dnl_pass = {int(dnl_worst <= DNL_LIMIT)}")
-    print(f"inl_pass = {int(inl_worst <= INL_LIMIT)}")
-    print(f"dnl_lsb = {dnl_worst:.4f}")
-    print(f"inl_lsb = {inl_worst:.4f}")
+    print(f"dnl_pass = {int(abs(dnl_worst) <= DNL_LIMIT)}")
+    print(f"inl_pass = {int(abs(inl_worst) <= INL_LIMIT)}")
+    print(f"dnl_lsb = {abs(dnl_worst):.4f}")
+    print(f"inl_lsb = {abs(inl_worst):.4f}")
     print(f"full_scale_ma = {levels[-1] * 1e3:.4f}")
     print(f"replica_ua = {values['replica_current'] * 1e6:.3f}")
     print(f"vbp_v = {values['v(vbp)']:.4f}")

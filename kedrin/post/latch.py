@@ -9,13 +9,29 @@ from kedrin.measure.io import read_wrdata
 from kedrin.post.common import exit_on_error
 
 DATA_FILE = "latch.dat"
-COLUMNS = ["clk", "d", "qa", "qb", "ga", "gb", "vddd"]
-WRITES_EACH = 8
+LOG_FILE = "run.log"
+COLUMNS = ["clk", "d", "qa", "qb", "vddd"]
+WRITES_EACH = 4
 FIRST_WRITE_NS = 2.0
+STEPPING_NOTES = ("gmin stepping", "source stepping", "transient op started")
+MISSING_NODE_NOTES = ("nodeset on non-existent node", "ic on non-existent node")
 
 
 def value_at(t, v, when):
     return float(np.interp(when, t, v))
+
+
+def check_operating_point(log):
+    """Raise unless the deck's initial state was found and Newton reached it directly."""
+    lines = [line.strip() for line in log.lower().splitlines()]
+    if "initial transient solution" not in lines:
+        raise ValueError("the simulator log has no initial transient solution")
+    for line in lines:
+        if any(note in line for note in MISSING_NODE_NOTES):
+            raise ValueError(f"the deck sets a node that is missing: {line}")
+        if any(note in line for note in STEPPING_NOTES):
+            raise ValueError(f"the operating point was not reached directly: {line}")
+    print("latch: operating point reached directly")
 
 
 def write_margin(t, rising, falling, start, stop, vdd):
@@ -82,6 +98,11 @@ def latch_figures(wave):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with exit_on_error("latch"):
+        log_path = os.path.join(folder, LOG_FILE)
+        if not os.path.isfile(log_path):
+            raise ValueError(f"{log_path} is missing")
+        with open(log_path) as handle:
+            check_operating_point(handle.read())
         figures = latch_figures(read_wrdata(os.path.join(folder, DATA_FILE), COLUMNS))
     print(f"failed_writes = {figures['failed_writes']}")
     print(f"rise_margin_mv = {figures['rise_margin_mv']:.1f}")
