@@ -1,5 +1,11 @@
 * Skew bench: MSB slice with clock driver, array and bias, every cell toggling
 
+* blocks around the slice
+.include $ROOT/cells/kd_clkdrv.sp
+.include $ROOT/cells/kd_array.sp
+.include $ROOT/cells/kd_refamp.sp
+.include $ROOT/cells/kd_casbias.sp
+
 * supplies
 vddd vddd 0 {vdd}
 vdda vdda 0 {vdd}
@@ -33,13 +39,13 @@ rdata6 data_source6 d6 50
 xclock clk cks cksb ckm ckmb ckl cklb vddd 0 kd_clkdrv
 
 * Load the middle and LSB branches with the gates that their cells hang on them: per cell
-* the two pass gates on ckb, and the local clock inverter and master gates on ck.
-xpin_ckmb_low 0 ckmb 0 0 sg13_lv_nmos w=24u l=0.4u ng=15 $ pass gates of 15 cells holding a low
-xpin_ckmb_high vddd ckmb vddd 0 sg13_lv_nmos w=24u l=0.4u ng=15 $ pass gates of 15 cells holding a high
+* the local slave clock inverter on ckb, and the local clock inverter and master gates on ck.
+xpin_ckmb_n 0 ckmb 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 $ slave clock inverters of 15 cells
+xpin_ckmb_p vddd ckmb vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
 xpin_ckm_n 0 ckm 0 0 sg13_lv_nmos w=13.8u l=0.13u ng=15 $ master clock gates of 15 cells
 xpin_ckm_p vddd ckm vddd vddd sg13_lv_pmos w=17.1u l=0.13u ng=15
-xpin_cklb_low 0 cklb 0 0 sg13_lv_nmos w=4.8u l=0.4u ng=3 $ pass gates of 3 cells holding a low
-xpin_cklb_high vddd cklb vddd 0 sg13_lv_nmos w=4.8u l=0.4u ng=3 $ pass gates of 3 cells holding a high
+xpin_cklb_n 0 cklb 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=3 $ slave clock inverters of 3 cells
+xpin_cklb_p vddd cklb vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=3
 xpin_ckl_n 0 ckl 0 0 sg13_lv_nmos w=2.76u l=0.13u ng=3 $ master clock gates of 3 cells
 xpin_ckl_p vddd ckl vddd vddd sg13_lv_pmos w=3.42u l=0.13u ng=3
 
@@ -57,6 +63,29 @@ routa outa 0 100
 couta outa 0 2p
 routb outb 0 100
 coutb outb 0 2p
+
+* Start every latch in the state that its data leave: with the clock low, the master holds
+* d and the open slave passes it. The master loop is bistable, so its state is set here
+* rather than left to gmin or source stepping, which can leave it metastable.
+.ic v(xslice.xl0.m)=0 v(xslice.xl0.mb)={vdd} v(xslice.xl0.qa)={vdd} v(xslice.xl0.qb)=0
++ v(xslice.xl1.m)={vdd} v(xslice.xl1.mb)=0 v(xslice.xl1.qa)=0 v(xslice.xl1.qb)={vdd}
++ v(xslice.xl2.m)=0 v(xslice.xl2.mb)={vdd} v(xslice.xl2.qa)={vdd} v(xslice.xl2.qb)=0
++ v(xslice.xl3.m)={vdd} v(xslice.xl3.mb)=0 v(xslice.xl3.qa)=0 v(xslice.xl3.qb)={vdd}
++ v(xslice.xl4.m)=0 v(xslice.xl4.mb)={vdd} v(xslice.xl4.qa)={vdd} v(xslice.xl4.qb)=0
++ v(xslice.xl5.m)={vdd} v(xslice.xl5.mb)=0 v(xslice.xl5.qa)=0 v(xslice.xl5.qb)={vdd}
++ v(xslice.xl6.m)=0 v(xslice.xl6.mb)={vdd} v(xslice.xl6.qa)={vdd} v(xslice.xl6.qb)=0
+
+* Guess the clock driver at rest and the bias, so that Newton reaches the operating point
+* without stepping
+.nodeset v(xclock.clkn)={vdd} v(xclock.clkt)=0 v(xclock.clkb)={vdd} v(xclock.nk1)={vdd}
++ v(xclock.ck0)=0 v(xclock.ckbd)={vdd} v(xclock.nb1)={vdd} v(xclock.ckb0)={vdd} v(xclock.ckd)=0
++ v(xclock.dk1)={vdd} v(xclock.db1)=0 v(xclock.sk1)={vdd} v(xclock.sb1)=0 v(xclock.mk1)={vdd}
++ v(xclock.mb1)=0 v(xclock.lk1)={vdd} v(xclock.lb1)=0 v(cks)=0 v(cksb)={vdd} v(ckm)=0
++ v(ckmb)={vdd} v(ckl)=0 v(cklb)={vdd}
+.nodeset v(vrg)={vdd-0.54} v(vbp)={vdd-0.54} v(vbc)={vdd-0.72} v(rep)=0.3
++ v(c0)=0.62 v(c1)=0.62 v(c2)=0.62 v(c3)=0.62 v(c4)=0.62 v(c5)=0.62 v(c6)=0.62
++ v(outa)=0.1 v(outb)=0.1 v(xref.o1)=0.4 v(xref.d1)=0.42 v(xref.nb)=0.43 v(xref.pb)={vdd-0.48}
++ v(xref.tail)={vdd-0.25} v(xcascode.nr)=0.33 v(xcascode.ns)={vdd-0.22}
 
 .control
 set wr_singlescale

@@ -15,42 +15,52 @@ xmf_n mf ckn m vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate, closed while
 xmf_p mf ck m vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * true and complement, settled long before the write
-xta_p xa m vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 $ sources the rising node through xpa
-xta_n xa m vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 $ sinks the falling node in series with xpa
-xtb_p xb mb vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1 $ mirror of xta_p
-xtb_n xb mb vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1 $ mirror of xta_n
+xta_p xa m vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 $ strong against 4 fF of latch-node wiring
+xta_n xa m vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ sinks the falling node
+xtb_p xb mb vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 $ mirror of xta_p
+xtb_n xb mb vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1 $ mirror of xta_n
 
-* slave pass gates, open while ckb high
-* L = 0.4 um drops VTH by 0.15 V at ss, 0 C against minimum length, so the rising node
-* passes the first buffer stage through the pass gate alone.
-xpa xa ckb qa vssd sg13_lv_nmos w=1.6u l=0.4u ng=1 $ overpowers xlb_p with mismatch at ss
-xpb xb ckb qb vssd sg13_lv_nmos w=1.6u l=0.4u ng=1 $ mirror of xpa
+* slave clocks, one local pair for both gates
+* The PMOS halves take ckbn and the NMOS halves ckbd, one stage later, so both halves
+* open within about one inverter delay and every cell sees the same skew between them.
+xckbn_p ckbn ckb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the two PMOS halves and xckbd
+xckbn_n ckbn ckb vssd vssd sg13_lv_nmos w=0.6u l=0.13u ng=1
+xckbd_p ckbd ckbn vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1 $ sets when the NMOS halves open
+xckbd_n ckbd ckbn vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
+
+* slave transmission gates, open while ckb high
+* Full CMOS gates drive both latch nodes rail to rail, so the rising node no longer
+* crawls up through an NMOS source follower whose speed follows the NMOS threshold.
+xpa_n xa ckbd qa vssd sg13_lv_nmos w=2.4u l=0.13u ng=1 $ overpowers xlb_p with mismatch at ss
+xpa_p xa ckbn qa vddd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ overpowers xlb_n, lifts the rising node
+xpb_n xb ckbd qb vssd sg13_lv_nmos w=2.4u l=0.13u ng=1 $ mirror of xpa_n
+xpb_p xb ckbn qb vddd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ mirror of xpa_p
 
 * weak latch
-xla_p qa qb vddd vddd sg13_lv_pmos w=0.7u l=0.13u ng=1 $ completes the rising node, sets skew at ss
-xla_n qa qb vssd vssd sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak, so it hardly delays the rising node
-xlb_p qb qa vddd vddd sg13_lv_pmos w=0.7u l=0.13u ng=1 $ mirror of xla_p
-xlb_n qb qa vssd vssd sg13_lv_nmos w=0.3u l=0.5u ng=1 $ mirror of xla_n
+xla_p qa qb vddd vddd sg13_lv_pmos w=1.05u l=0.13u ng=1 $ holds the high node while ckb is low
+xla_n qa qb vssd vssd sg13_lv_nmos w=0.45u l=0.13u ng=1 $ as strong as xla_p, so both nodes fight the same keeper
+xlb_p qb qa vddd vddd sg13_lv_pmos w=1.05u l=0.13u ng=1 $ mirror of xla_p
+xlb_n qb qa vssd vssd sg13_lv_nmos w=0.45u l=0.13u ng=1 $ mirror of xla_n
 
 * buffer to ga
-* The first stage switches near 0.44 VDD, where the latch nodes cross, and the long NMOS
-* keeps that ratio over the corners. Later stages taper by 3.5 at P/N = 2.
-xa1_p a1 qa vddd vddd sg13_lv_pmos w=0.74u l=0.13u ng=1 $ trimmed for skew at tt
-xa1_n a1 qa vssd vssd sg13_lv_nmos w=1u l=0.3u ng=1 $ low threshold that tracks the crossing
-xa2_p a2 a1 vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=1
-xa2_n a2 a1 vssd vssd sg13_lv_nmos w=1.8u l=0.13u ng=1
-xa3_p a3 a2 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=2
-xa3_n a3 a2 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
-xa4_p ga a3 vddd vddd sg13_lv_pmos w=44u l=0.13u ng=8 $ 40 ps 20-80 % edges on the switch gate
-xa4_n ga a3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4
+* Every stage has P/N = 2 and tapers by about 3, so rise and fall differences of
+* neighbouring stages cancel in pairs.
+xa1_p a1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
+xa1_n a1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
+xa2_p a2 a1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
+xa2_n a2 a1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
+xa3_p a3 a2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
+xa3_n a3 a2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
+xa4_p ga a3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8 $ rising gate sees the switch's larger turn-off charge
+xa4_n ga a3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4 $ 40 ps 20-80 % edges on the switch gate
 
 * buffer to gb, identical
-xb1_p b1 qb vddd vddd sg13_lv_pmos w=0.74u l=0.13u ng=1
-xb1_n b1 qb vssd vssd sg13_lv_nmos w=1u l=0.3u ng=1
-xb2_p b2 b1 vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=1
-xb2_n b2 b1 vssd vssd sg13_lv_nmos w=1.8u l=0.13u ng=1
-xb3_p b3 b2 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=2
-xb3_n b3 b2 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
-xb4_p gb b3 vddd vddd sg13_lv_pmos w=44u l=0.13u ng=8
+xb1_p b1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
+xb1_n b1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
+xb2_p b2 b1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
+xb2_n b2 b1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
+xb3_p b3 b2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
+xb3_n b3 b2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
+xb4_p gb b3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8
 xb4_n gb b3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4
 .ends kd_lds
