@@ -58,6 +58,11 @@ coutb outb 0 2p
 * holds 0 and the open slave passes it. The master loop is bistable, so its state is set
 * here rather than left to gmin or source stepping, which can leave it metastable.
 .ic v(xcell.m)=0 v(xcell.mb)={vdd} v(xcell.qa)={vdd} v(xcell.qb)=0
+* Guess the rest of the cell from that state: clocks at rest, true and complement, and
+* the buffers that follow the latch nodes
+.nodeset v(xcell.ckn)={vdd} v(xcell.ckbn)=0 v(xcell.ckbd)={vdd} v(xcell.mf)=0
++ v(xcell.xa)={vdd} v(xcell.xb)=0 v(xcell.a1)=0 v(xcell.a2)={vdd} v(xcell.a3)=0 v(ga)={vdd}
++ v(xcell.b1)={vdd} v(xcell.b2)=0 v(xcell.b3)={vdd} v(gb)=0
 
 * Guess the clock driver at rest and the bias, so that Newton reaches the operating point
 * without stepping
