@@ -157,6 +157,11 @@ def write_deck(path, header, netlist, vdd, cells, replica, internal_nodes):
             name = f"margin_{cell}_{role}_{instance}"
             text.append(f"let {name} = {device_vector(instance, 'vds')} - {device_vector(instance, 'vdss')}")
             text.append(f"print {name}")
+    switch = "@n.xsw0.xma.nsg13_lv_pmos"
+    text.append(f"let switch_margin = {switch}[vds] - {switch}[vdss]")
+    text.append("print switch_margin")
+    text.append(f"let switch_threshold = abs({switch}[vth])")
+    text.append("print switch_threshold")
     text.append("")
     text.append("* every cell to IOUTA, then every cell to IOUTB")
     text.append(sweep_command(ON_SHIFTS))
@@ -240,7 +245,8 @@ def main():
 
     # Collect the full-scale operating point
     values = printed_values(log)
-    for name in ["full_scale_current", "replica_current", "v(vbp)", "v(vbc)"]:
+    for name in ["full_scale_current", "replica_current", "v(vbp)", "v(vbc)",
+                 "switch_margin", "switch_threshold"]:
         if name not in values:
             raise BenchError(f"{name} missing from the full-scale operating point")
     margins = {}
@@ -274,6 +280,8 @@ def main():
     print(f"msb_cascode_margin_mv = {margins[('msb', 'cascode')] * 1e3:.1f}")
     print(f"mid_source_margin_mv = {margins[('mid', 'source')] * 1e3:.1f}")
     print(f"mid_cascode_margin_mv = {margins[('mid', 'cascode')] * 1e3:.1f}")
+    print(f"msb_switch_margin_mv = {values['switch_margin'] * 1e3:.1f}")
+    print(f"msb_switch_vth_mv = {values['switch_threshold'] * 1e3:.1f}")
     return 0
 
 
