@@ -51,7 +51,7 @@ xa2_p a2 a1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
 xa2_n a2 a1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
 xa3_p a3 a2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
 xa3_n a3 a2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
-xa4_p ga a3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8 $ rising gate sees the switch's larger turn-off charge
+xa4_p ga a3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8 $ above P/N = 2, because the rising gate lagged at the slow corners
 xa4_n ga a3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4 $ 40 ps 20-80 % edges on the switch gate
 
 * buffer to gb, identical

@@ -57,15 +57,17 @@ bring it, and the item stands in ``signoff/pending``.
        moving.
      - The ``startup`` row at every corner, and a recorded run with
        ``kd_casbias`` fed through a VBC cascode, which must fail the row. The
-       start-up bench is not built yet (pending).
+       start-up bench is ``benches/startup.sp``, and the recorded run is
+       ``make startup-r4`` (``doc/startup_r4.rst``).
    * - R5
      - A low-threshold switch leaves saturation at ff, 85 °C, 1.08 V, where
        the output reaches 0.22 V against a threshold near 0.25 V.
      - minor
      - The switch length places its threshold between 0.32 V (ff, 85 °C) and
        0.49 V (ss, 0 °C). Body at ``vdda``.
-     - The crossing run at ff, 85 °C, 1.08 V prints the switch saturation
-       margin. It comes with the corner crossings (pending).
+     - The ``linearity`` bench prints ``msb_switch_margin_mv`` and
+       ``msb_switch_vth_mv`` at full scale, and ``make crossings`` runs it at
+       ff, 85 °C, 1.08 V with low rppd (``doc/crossings.rst``).
    * - R6
      - An MSB source drawn as one device carries the whole 2 nm length error
        of one instance, σ(DNL) grows from 0.16 to 0.22 LSB, and the 95 of 100
@@ -98,18 +100,115 @@ bring it, and the item stands in ``signoff/pending``.
      - minor
      - The amplifier drives the replica gate alone, and the gate line hangs
        behind R_f of rppd.
-     - The ``stability`` row at every corner. The stability bench is not
-       built yet (pending).
+     - The ``stability`` row at every corner, from ``benches/stability.sp``
+       (loop gain by Tian's method, broken at ``rep``).
    * - R10
      - A fault with every cascode gate tied to VBP keeps the sources
        saturated, so the INL row would still pass and the fault would fail CI.
      - serious
      - The circuit fault that moves the model's current errors is one MSB
        cell built from 15 units instead of 16.
-     - Its ``[[fault]]`` entry, caught by ``dnl_yield``, and a recorded model
-       run on the faulted copy. The faults come with the model (pending).
+     - Its ``[[fault]]`` entry in ``signoff/kedrin.toml``, caught by
+       ``dnl_yield``. The recorded model run on the faulted copy comes with
+       the model (pending).
 
 The reviewers found these sound: the segment weights and currents, bin 7 of
 128 for 10.9375 MHz, R_set of about 4.8 kΩ at 0.30 V, the input range of the
 reference amplifier, the matching coefficients against the kit, the INL bow
 formula, the power budget (3.8 to 3.9 mW) and the CPU time of a whole run.
+
+A second review, of the revised plan and the first cut, found R11 to R14 in
+the plan and F1 to F6 in the circuits and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - A complement gate wire 40 µm longer adds about 8 fF to a gate of
+       1.5 pF, so the planted layout fault would move the skew by well under
+       1 ps and never be caught.
+     - serious
+     - The fault lengthens a small node of the complement path downstream of
+       the latch, and its detour is sized from a recorded run on the
+       extracted slice that shows at least 10 ps of skew at some corner.
+     - ``fault_latch_node_wire`` in ``signoff/kd_msb_slice.toml``, caught by
+       the slice's ``skew`` row. The sizing run is in ``doc/layout.rst``.
+   * - R12
+     - A fault that patches ``kd_lds.sp`` alone leaves the drawn slice
+       unchanged, so the skew bench on the extracted slice never sees it.
+     - serious
+     - The patch changes ``kd_lds.sp`` and the layout script alike, and the
+       fault's build redraws the slice.
+     - ``fault_latch_extra_inverter`` in ``signoff/kedrin.toml``, with
+       ``build = "make layout"``, caught by ``skew``.
+   * - R13
+     - The slice's own configuration lists the slice alone, so its
+       schematic lacks ``kd_lds`` and ``kd_sw_msb`` and LVS cannot run.
+     - serious
+     - The slice's ``[[cell]]`` names the slice, latch and switch files
+       together, and the skew deck includes the blocks around the slice.
+     - The ``drc``, ``lvs`` and ``pex`` items of ``signoff/kd_msb_slice.toml``.
+   * - R14
+     - The extracted slice, three faults and the new benches bring CI to 40
+       to 55 minutes on 8 cores.
+     - serious
+     - Linearity is computed by superposition of each cell's current, and
+       the latch bench writes four times of each polarity.
+     - The measured CI time, in the README.
+   * - F1
+     - A middle cell's output step lagged an MSB cell's by about 90 ps at tt
+       and the 1 LSB cell's by about 1 ns, which raised every odd bin at
+       ff_cold (SFDR 52.1 dBc).
+     - serious
+     - See ``doc/failures/segment_timing.rst``.
+     - The ``steps`` bench prints each segment's step time against the MSB
+       cell's at every corner.
+   * - F2
+     - The switch-gate skew changed sign with the corner (7.3 ps at ss_hot,
+       6.0 ps at ff_cold), because the rising latch node crawled up through
+       an NMOS source follower and the first buffer stage had a special
+       threshold, so sizing traded one corner for another.
+     - serious
+     - The slave writes through CMOS transmission gates from a local clock
+       pair, the weak latch has keepers of equal strength, and every buffer
+       stage is a plain inverter with P/N = 2. This is a recorded change of
+       the published latch (``doc/failures/lds_skew_corners.rst``).
+     - The ``skew`` row at every corner, on the extracted slice, and the
+       crossings at sf and fs (``doc/crossings.rst``).
+   * - F3
+     - The sine deck solves at reltol 1e-3, looser than the sign-off 1e-4,
+       which cost up to 1 dB at ff_cold on the first cut.
+     - minor
+     - The worst corner is rerun once at 1e-4 with the slice extracted, and
+       the bench takes the tighter setting where a row's margin is under
+       1 dB.
+     - The recorded rerun in ``doc/failures/sine_cpu_time.rst``.
+   * - F4
+     - The latch bench fed the switch from an ideal 250.2 µA source.
+     - minor
+     - The switch is fed from the array's MSB cell with its bias.
+     - ``benches/latch.sp`` (``doc/failures/latch_bench_real_source.rst``).
+   * - F5
+     - Source and cascode saturation margins were 26 to 32 mV at the slow
+       corners against the plan's 50 mV.
+     - serious
+     - Not recovered. The sine figures at both slow corners with the slice
+       extracted must hold the rows with 3 dB to spare
+       (``doc/failures/headroom_vdsat_margin.rst``).
+     - The ``sine`` bench at ss_hot and ss_cold, and the margins printed by
+       the ``linearity`` and ``sine`` benches.
+   * - F6
+     - The skew and latch benches reached their operating point only
+       through the transient fallback, which can leave a latch metastable.
+     - serious
+     - Both decks set every latch and master in the state that its data
+       leave (``.ic``) and guess the clock driver and bias (``.nodeset``).
+       The latch post script fails a run that needed stepping.
+     - Every run of ``skew`` and ``latch`` (``doc/failures/latch_operating_point.rst``).
+
