@@ -93,10 +93,10 @@ rgb22 gate_off gb22 1k
 xswitch22 c22 ga22 gb22 iouta ioutb vdda kd_sw_lsb
 rga23 gate_on ga23 1k
 rgb23 gate_off gb23 1k
-xswitch23 c23 ga23 gb23 iouta ioutb vdda kd_sw_lsb
+xswitch23 c23 ga23 gb23 iouta ioutb vdda kd_sw_lsb2
 rga24 gate_on ga24 1k
 rgb24 gate_off gb24 1k
-xswitch24 c24 ga24 gb24 iouta ioutb vdda kd_sw_lsb
+xswitch24 c24 ga24 gb24 iouta ioutb vdda kd_sw_lsb1
 
 * output bus wiring, estimated as in kd_dac
 xbusa iouta 0 cparasitic c=150f

@@ -47,26 +47,28 @@ xcw_cks cks vssd cparasitic c=20f $ 100 um from the driver to the slice spine
 xcw_cksb cksb vssd cparasitic c=20f $ 100 um from the driver to the slice spine
 
 * middle branch
-xmk1_p mk1 ck0 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmk1_n mk1 ck0 vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmk2_p ckm mk1 vddd vddd sg13_lv_pmos w=13.2u l=0.13u ng=4
-xmk2_n ckm mk1 vssd vssd sg13_lv_nmos w=6.6u l=0.13u ng=2
-xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
-xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmb2_p ckmb mb1 vddd vddd sg13_lv_pmos w=13.2u l=0.13u ng=4
-xmb2_n ckmb mb1 vssd vssd sg13_lv_nmos w=6.6u l=0.13u ng=2
+* The first stages of the middle and LSB branches are larger than their share of the load,
+* trimmed so that ckmb and cklb rise with cksb, and the LSB output stage gives cklb the slope of cksb.
+xmk1_p mk1 ck0 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+xmk1_n mk1 ck0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+xmk2_p ckm mk1 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4
+xmk2_n ckm mk1 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
+xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+xmb2_p ckmb mb1 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4
+xmb2_n ckmb mb1 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
 xcw_ckm ckm vssd cparasitic c=60f $ 300 um run along the 15 middle cells
 xcw_ckmb ckmb vssd cparasitic c=60f $ 300 um run along the 15 middle cells
 
 * LSB branch
-xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xlk1_n lk1 ck0 vssd vssd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlk2_p ckl lk1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xlk2_n ckl lk1 vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
-xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
+xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xlk1_n lk1 ck0 vssd vssd sg13_lv_nmos w=0.7u l=0.13u ng=1
+xlk2_p ckl lk1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+xlk2_n ckl lk1 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.7u l=0.13u ng=1
+xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
 xcw_ckl ckl vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
 xcw_cklb cklb vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
 .ends kd_clkdrv

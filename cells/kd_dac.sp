@@ -46,9 +46,9 @@ xswitch21 c21 ga21 gb21 iouta ioutb vdda kd_sw_mid
 xlatch22 t22 ckl cklb ga22 gb22 vddd vssd kd_lds
 xswitch22 c22 ga22 gb22 iouta ioutb vdda kd_sw_lsb
 xlatch23 t23 ckl cklb ga23 gb23 vddd vssd kd_lds
-xswitch23 c23 ga23 gb23 iouta ioutb vdda kd_sw_lsb
+xswitch23 c23 ga23 gb23 iouta ioutb vdda kd_sw_lsb2
 xlatch24 t24 ckl cklb ga24 gb24 vddd vssd kd_lds
-xswitch24 c24 ga24 gb24 iouta ioutb vdda kd_sw_lsb
+xswitch24 c24 ga24 gb24 iouta ioutb vdda kd_sw_lsb1
 
 * output bus wiring, estimated
 xbusa iouta vssa cparasitic c=150f $ 25 taps along about 600 um of wide Metal3

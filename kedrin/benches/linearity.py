@@ -13,6 +13,7 @@ from kedrin.measure.linearity import CODES, code_levels, dnl_inl, steering, wors
 CELLS = 25
 MSB_CELLS = range(0, 7)
 MIDDLE_CELLS = range(7, 22)
+BINARY_SWITCHES = {22: "kd_sw_lsb", 23: "kd_sw_lsb2", 24: "kd_sw_lsb1"}
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
 GATE_RESISTANCE = 1000.0
@@ -39,7 +40,7 @@ def switch_kind(cell):
         return "kd_sw_msb"
     if cell in MIDDLE_CELLS:
         return "kd_sw_mid"
-    return "kd_sw_lsb"
+    return BINARY_SWITCHES[cell]
 
 
 def array_devices(netlist_path):
