@@ -35,14 +35,63 @@ test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 # The whole DAC plays the sine at typical; the plot lands in build/
-sine: deps cosim
+sine: deps cosim layout
 	signoff sim signoff/kedrin.toml sine --corner tt
 	cp build/signoff/kedrin.sim.sine/spec/sine/tt/spectrum.png build/sine_spectrum.png
 	@echo "spectrum plot in build/sine_spectrum.png"
 
-signoff: cosim
+# Sign off every configuration in signoff/, each whole; a failing one does not stop the next
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim layout
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/kedrin.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
+
+# Start-up with kd_casbias fed through a VBC cascode (design review R4). The bias is
+# patched in a copy under build/, and the target fails unless the startup row is
+# missed there. A run that gives no figure is no catch.
+R4_COPY := build/startup-r4
+R4_PATCH := tests/patches/casbias_vbc_cascode.patch
+R4_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+.PHONY: startup-r4
+startup-r4:
+	rm -rf $(R4_COPY)
+	mkdir -p $(R4_COPY)
+	rsync -a --exclude /build --exclude /.git ./ $(R4_COPY)/
+	cd $(R4_COPY) && patch -p1 < $(R4_PATCH)
+	-cd $(R4_COPY) && signoff sim signoff/kedrin.toml startup --corner $(R4_CORNERS) -j 2 \
+		| tee startup-r4.log
+	@grep -q "^row startup, missed" $(R4_COPY)/startup-r4.log \
+		|| { echo "startup-r4: the patched copy did not miss the startup row"; exit 1; }
+	@echo "startup-r4: the patched copy misses the startup row, runs in $(R4_COPY)/build/signoff"
+
+# The MSB slice is drawn by a klayout.db script with the kit's PCells. The GDS stays in
+# build/, and the picture in doc/plots is redrawn from it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SLICE_GDS := build/layout/kd_msb_slice.gds
+
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/kd_msb_slice.py $(SLICE_GDS)
+	$(LAYOUT_PYTHON) layout/kd_msb_slice_png.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside
+# CI; the results are recorded in doc/crossings.rst
+CROSSINGS_LOG := build/crossings
+PASSIVE_CROSSINGS := ff_hot_low,ss_hot_highres,ff_cold_lowres
+DEVICE_CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot
+
+.PHONY: crossings
+crossings: cosim
+	mkdir -p $(CROSSINGS_LOG)
+	signoff sim crossings/crossings.toml stability --corner $(PASSIVE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/stability.log
+	signoff sim crossings/crossings.toml startup --corner $(PASSIVE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/startup.log
+	signoff sim crossings/crossings.toml linearity --corner $(PASSIVE_CROSSINGS) --samples 0 -j 3 | tee $(CROSSINGS_LOG)/linearity.log
+	signoff sim crossings/crossings.toml skew --corner $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/skew.log
+	signoff sim crossings/crossings.toml latch --corner $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS) --samples 0 -j 3 | tee $(CROSSINGS_LOG)/latch.log

@@ -6,9 +6,13 @@ outputs, each loaded with 100 Ω to ground and 2 pF, so each output swings 0 to
 0.2 V. Its switch drivers use the skewless latch of D. Mercer and L. Singer,
 "12-b 125 MSPS CMOS D/A Designed For Spectral Performance" (section "Latch and
 Switch Driver"). True and complement data are formed by inverters before the
-latch, NMOS pass gates write both into a weak cross-coupled latch on one clock
-edge, and two identical buffers drive the PMOS switch gates. No switch gate waits
-on an extra inversion, so the second harmonic that timing skew makes stays low.
+latch, both are written into a weak cross-coupled latch on one clock edge, and
+two identical buffers drive the PMOS switch gates. No switch gate waits on an
+extra inversion, so the second harmonic that timing skew makes stays low. Kedrin
+writes the latch through CMOS transmission gates where the paper uses single
+NMOS pass gates. At 1.2 V the rising latch node crawled up through the NMOS
+source follower, and the skew that made changed sign between the slow-hot and
+fast-cold corners (`doc/failures/lds_skew_corners.rst`).
 Harmonic imaging listens at twice the transmit frequency, which makes that second
 harmonic the figure that matters.
 
