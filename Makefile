@@ -88,10 +88,16 @@ PASSIVE_CROSSINGS := ff_hot_low,ss_hot_highres,ff_cold_lowres
 DEVICE_CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot
 
 .PHONY: crossings
-crossings: cosim
+crossings: cosim layout
 	mkdir -p $(CROSSINGS_LOG)
-	signoff sim crossings/crossings.toml stability --corner $(PASSIVE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/stability.log
-	signoff sim crossings/crossings.toml startup --corner $(PASSIVE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/startup.log
-	signoff sim crossings/crossings.toml linearity --corner $(PASSIVE_CROSSINGS) --samples 0 -j 3 | tee $(CROSSINGS_LOG)/linearity.log
-	signoff sim crossings/crossings.toml skew --corner $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS) -j 3 | tee $(CROSSINGS_LOG)/skew.log
-	signoff sim crossings/crossings.toml latch --corner $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS) --samples 0 -j 3 | tee $(CROSSINGS_LOG)/latch.log
+	@status=0; \
+	for run in "stability $(PASSIVE_CROSSINGS)" "startup $(PASSIVE_CROSSINGS)" \
+			"linearity $(PASSIVE_CROSSINGS) --samples 0" \
+			"skew $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS)" \
+			"latch $(PASSIVE_CROSSINGS),$(DEVICE_CROSSINGS) --samples 0"; do \
+		set -- $$run; bench=$$1; corners=$$2; shift 2; \
+		echo "crossings: $$bench at $$corners"; \
+		signoff sim crossings/crossings.toml $$bench --corner $$corners $$@ -j 3 \
+			> $(CROSSINGS_LOG)/$$bench.log 2>&1 || status=1; \
+		cat $(CROSSINGS_LOG)/$$bench.log; \
+	done; exit $$status

@@ -1,4 +1,4 @@
-* Latch bench: one MSB cell, four writes of each polarity at 200 MHz
+* Latch bench: one MSB cell, two writes of each polarity at 200 MHz
 
 * supplies
 vddd vddd 0 {vdd}
@@ -79,8 +79,8 @@ coutb outb 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(d) v(xcell.qa) v(xcell.qb) v(vddd)
-* Stop just after the eighth write phase closes, at the rising clock edge at 40 ns
-tran 100p 40.2n
+* Stop just after the fourth write phase closes, at the rising clock edge at 20 ns
+tran 100p 20.2n
 wrdata latch.dat v(clk) v(d) v(xcell.qa) v(xcell.qb) v(vddd)
 .endc
 .end

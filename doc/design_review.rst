@@ -159,7 +159,7 @@ the plan and F1 to F6 in the circuits and benches.
        to 55 minutes on 8 cores.
      - serious
      - Linearity is computed by superposition of each cell's current, and
-       the latch bench writes four times of each polarity.
+       the latch bench writes twice of each polarity.
      - The measured CI time, in the README.
    * - F1
      - A middle cell's output step lagged an MSB cell's by about 90 ps at tt
@@ -188,7 +188,8 @@ the plan and F1 to F6 in the circuits and benches.
      - The worst corner is rerun once at 1e-4 with the slice extracted, and
        the bench takes the tighter setting where a row's margin is under
        1 dB.
-     - The recorded rerun in ``doc/failures/sine_cpu_time.rst``.
+     - The rerun at 1e-4 was started at ss_hot and stopped unfinished; it is
+       owed (``doc/failures/sine_cpu_time.rst`` and ``signoff/pending``).
    * - F4
      - The latch bench fed the switch from an ideal 250.2 µA source.
      - minor
@@ -199,8 +200,9 @@ the plan and F1 to F6 in the circuits and benches.
        corners against the plan's 50 mV.
      - serious
      - Not recovered. The sine figures at both slow corners with the slice
-       extracted must hold the rows with 3 dB to spare
-       (``doc/failures/headroom_vdsat_margin.rst``).
+       extracted must hold the rows with 3 dB to spare. No sine run of the
+       current circuits has finished yet, so this is not shown
+       (``signoff/pending``, ``saturation_margins``).
      - The ``sine`` bench at ss_hot and ss_cold, and the margins printed by
        the ``linearity`` and ``sine`` benches.
    * - F6

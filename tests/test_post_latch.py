@@ -146,7 +146,7 @@ def test_swapped_latch_nodes_never_flip():
 
 def test_too_few_writes_of_one_value():
     with pytest.raises(ValueError, match="writes of each value"):
-        latch.latch_figures(latch_record([1, 0] * 3 + [1, 1]))
+        latch.latch_figures(latch_record([1, 0] + [1, 1]))
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):

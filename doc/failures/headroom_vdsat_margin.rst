@@ -21,3 +21,11 @@ voltage only roughly over temperature. The output impedance at full scale
 stays at 3 MOhm at ss, 85 C, far above the 250 kOhm needed. Meeting the target
 against ``vdss`` needs a common node near 0.59 V at ss, 85 C, or wider sources
 (more gate capacitance on the reference filter).
+
+The margins were not recovered in the corner work that followed. With the
+current cells the linearity bench reads 24 to 33 mV at the MSB sources and
+cascodes at ss_hot (seeds 1 to 3) and 18 to 27 mV at the sources at
+ss_cold, and the crossing ss_hot_highres (1.8 mA) reads 29 mV at the
+sources. The alternative, sine figures at both slow corners with the slice
+extracted and 3 dB to spare on every row, is not shown yet, because no sine
+run of the current circuits has finished. This stays open.

@@ -37,3 +37,12 @@ Looser time-step control was tried and not kept: ``reltol=1e-3`` or
 ``trtol=20`` halved the iterations or better, but moved the rising-node margin
 from 181 mV to between 208 and 271 mV. A maximum step above 100 ps saved 3 %
 of the iterations.
+
+In the first CI run with the transmission-gate latch, the 400 latch runs took
+about 60 CPU-seconds each while the four sine runs held half of the machine,
+and they and the sine runs together set the length of CI. The bench now
+writes twice of each polarity and stops at 20.2 ns, just after the fourth
+write phase closes, which halves its CPU time again. Two samples at each of
+ss_cold and ss_hot then gave no failed write and a rising-node margin of 329
+to 331 mV at ss_hot (``signoff sim signoff/kedrin.toml latch --corner
+ss_cold,ss_hot --samples 2``, schematic).

@@ -39,3 +39,12 @@ stands for the rows. Single-ended HD2 moves by 2 dB, which is most of the
 made against a run at reltol 1e-4 or the difference carried in its error.
 A run at one corner still takes about 16 minutes of CPU, over the 10 minutes
 planned, and the bench's limit is 30 minutes.
+
+With the transmission-gate latch and the extracted slice, one sine run takes
+30 to 40 minutes at each corner when eight runs share the eight cores of a CI
+machine, so the bench's time limit is now 60 minutes. The comparison of the
+two tolerances was meant to be repeated at the worst corner with the slice
+extracted. A run at ss_hot with ``reltol=1e-4`` (KLU kept), from the deck
+that signoff wrote for the sine at ss_hot, was started once and stopped
+before it finished, to leave the cores to a whole sign-off run. It has not
+been run to the end, so the rows still rest on ``reltol=1e-3``.

@@ -11,7 +11,7 @@ from kedrin.post.common import exit_on_error
 DATA_FILE = "latch.dat"
 LOG_FILE = "run.log"
 COLUMNS = ["clk", "d", "qa", "qb", "vddd"]
-WRITES_EACH = 4
+WRITES_EACH = 2
 FIRST_WRITE_NS = 2.0
 STEPPING_NOTES = ("gmin stepping", "source stepping", "transient op started")
 MISSING_NODE_NOTES = ("nodeset on non-existent node", "ic on non-existent node")

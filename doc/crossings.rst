@@ -1,0 +1,178 @@
+Corner crossings
+================
+
+The four sign-off corners pair process, supply, temperature and the resistor
+corner in the ways that stress the rows most. The crossings below pair them the
+other ways that the specification's ranges allow. Each block's shortest bench
+runs once at each of them, outside CI, with ``make crossings``. The corners are
+defined in ``crossings/crossings.toml``, which includes the sign-off
+configuration and adds only corners. Every bench prints the same figures as in
+sign-off, and the rows are applied as at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - rppd, MIM
+     - Why
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+     - Low threshold of the switch with the largest full scale, so the outputs
+       reach 0.222 V (design review R5)
+   * - ss_hot_highres
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - Slow transistors with the smallest full scale
+   * - ff_cold_lowres
+     - ff
+     - 1.32
+     - 0
+     - bcs
+     - Fast transistors with the largest full scale
+   * - sf_cold, sf_hot
+     - sf
+     - 1.08
+     - 0, 85
+     - typical
+     - Slow NMOS against fast PMOS in the latch and its buffers
+   * - fs_cold, fs_hot
+     - fs
+     - 1.08
+     - 0, 85
+     - typical
+     - Fast NMOS against slow PMOS
+
+Results
+-------
+
+All figures come from one run of ``make crossings`` on the schematic (the MSB
+slice without its estimated wire loads, before ``kd_msb_slice`` got its layout
+key), with ``kd_lds`` as in commit ``64eea74``. The clock driver's middle and
+LSB branches and the middle and binary switches were being changed at the time
+of that run, and those changes (commit ``4cdd2c7``) came after it. They do
+not touch the slice, its clock branch, the reference loop or the array, but
+the latch and skew benches hang on the clock driver, so the crossings of those
+two benches are owed a rerun on the final cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ss_hot_highres
+     - ff_cold_lowres
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - ``stability.pm_deg`` (≥ 60)
+     - 73.6
+     - 77.5
+     - 75.1
+     -
+     -
+     -
+     -
+   * - ``stability.gain_margin_db``
+     - 15.7
+     - 17.5
+     - 11.5
+     -
+     -
+     -
+     -
+   * - ``startup.settle_us`` (≤ 5)
+     - 1.96
+     - 3.25
+     - 2.48
+     -
+     -
+     -
+     -
+   * - ``startup.ifs_final_ma``
+     - 2.198
+     - 1.801
+     - 2.235
+     -
+     -
+     -
+     -
+   * - ``linearity.dnl_lsb``, ``inl_lsb`` (no mismatch)
+     - 0.045, 0.042
+     - 0.043, 0.039
+     - 0.043, 0.043
+     -
+     -
+     -
+     -
+   * - ``linearity.msb_switch_vth_mv``
+     - 360
+     - 444
+     - 428
+     -
+     -
+     -
+     -
+   * - ``linearity.msb_switch_margin_mv`` at full scale
+     - 119.5
+     - 235.7
+     - 199.7
+     -
+     -
+     -
+     -
+   * - ``linearity.msb_source_margin_mv``, ``msb_cascode_margin_mv``
+     - 50.3, 98.6
+     - 29.1, 69.0
+     - 64.5, 336.4
+     -
+     -
+     -
+     -
+   * - ``skew.skew_ps`` (≤ 5)
+     - 0.45
+     - 1.04
+     - 1.47
+     - 2.48
+     - 1.75
+     - 1.02
+     - 2.72
+   * - ``skew.cn_excursion_mv``
+     - 98.2
+     - 74.3
+     - 96.8
+     - 84.1
+     - 88.8
+     - 76.1
+     - 80.7
+   * - ``latch.failed_writes`` (= 0, no mismatch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``latch.rise_margin_mv``
+     - 370
+     - 335
+     - 451
+     - 337
+     - 349
+     - 328
+     - 346
+
+No block stopped working and no row was missed at a crossing, so no crossing
+is kept as a row of its own. The switch stays saturated at ff_hot_low with
+120 mV to spare, and its threshold (360 mV there, 482 mV at ss_cold in the
+``linearity`` bench) lies inside the plan's window of 0.32 to 0.49 V. The
+common-node excursion is above the plan's 50 mV at every crossing, as at the
+sign-off corners (``signoff/pending``).

@@ -30,35 +30,43 @@ fed from the source gate line sets the cascode gates.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one
-`signoff run signoff/kedrin.toml` at commit `edcb901`. The saturation margins
-were read again from the same runs by the `sine` post script as it now stands
-(at settled instants). Rows that are missed are in `signoff/pending`.
+The MSB slice is drawn (`layout/kd_msb_slice.py`), clean in the kit's DRC and
+matched in LVS (315 devices), and its extracted netlist (capacitance only,
+1117 fF of wiring) stands in the whole DAC wherever a bench uses the slice.
+Every other block is simulated as its schematic. The figures below come from
+the CI run of commit `7fee86d` (`.ci/run` in a fresh clone), read from its
+sign-off report, except where a row says otherwise.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| SFDR, differential, 10.9375 MHz (dBc) | ≥ 55 | 69.4 | 59.2 | 66.4 | 52.1 (missed) |
-| SNDR (dB) | ≥ 50 | 59.1 | 51.8 | 57.5 | 44.8 (missed) |
-| HD2, differential (dBc), stretch | ≤ −65 at tt | −91.2 | −81.7 | −84.9 | −86.8 |
-| HD2, IOUTA alone (dBc) | none | −47.2 | −59.9 | −58.8 | −47.3 |
-| Full scale (mA) | 1.96 to 2.04 at tt | 2.004 | 2.199 | 2.230 | 1.830 |
-| Power, decoder excluded (mW) | ≤ 7 at tt | 4.24 | 3.89 | 3.90 | 4.63 |
-| Switch-gate skew (ps) | ≤ 5 | 1.9 | 7.3 (missed) | 0.3 | 6.0 (missed) |
-| Failed latch writes, 200 samples | 0 | | 0 | 0 | |
-| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | |
-| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| Switch-gate skew (ps) | ≤ 5 | 2.26 | 0.99 | 1.72 | 2.47 | extracted slice |
+| Failed latch writes, 200 samples | 0 | | 0 | 0 | | schematic |
+| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | @DNL@ | | | schematic |
+| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | @INL@ | | | schematic |
+| Phase margin of the reference loop (°) | ≥ 60 | @PM@ | schematic |
+| Start-up settling (µs) | ≤ 5 | @SU@ | schematic |
+| SFDR, SNDR, full scale, power, HD2 | | not measured | | | | extracted slice |
 
-The ideal codes of the 128-sample record alone give 71.0 dBc SFDR. The
-smallest setup and hold times of the data at the masters are 2.11 ns and
-2.62 ns over the four corners. The source and cascode of an MSB cell keep
-46 and 208 mV over their saturation voltage at tt, and 32 and 28 mV at
-ss_hot.
+The sine rows (SFDR, SNDR, full scale, power and both HD2 figures) have no
+figure for the circuits as they now stand. In that CI run each sine run was
+stopped by its 60-minute limit at 57 CPU-minutes, because the extracted slice
+and the transmission-gate latch made the whole DAC about three times slower
+to simulate than the first cut. The limit is now 100 minutes. The figures of
+the first cut (schematic, NMOS pass gates) no longer describe the design and
+are not repeated here.
 
-![Spectrum of the sine at tt, schematic](doc/plots/sine_spectrum_tt.png)
+The skew row is judged on the nominal slice. Over 27 mismatch samples at tt
+on the extracted slice the worst skew of the seven cells was 4.4 to 9.3 ps
+(`doc/failures/skew_mismatch.rst`). The middle and 4 LSB cells step within
+10 ps of the MSB cells at every corner, and the 1 LSB cell 11 to 17 ps early
+(`steps` bench, schematic, `doc/failures/segment_timing.rst`). The crossings
+of the corners are in `doc/crossings.rst`, and the slice's floorplan and
+extracted figures in `doc/layout.rst`.
 
-The plot is written by the `sine` bench's post script (`kedrin/post/sine.py`)
-beside every run, and `make sine` copies it to `build/sine_spectrum.png`.
-This copy is from the tt run above.
+![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
+
+That CI run took @CITIME@, far over the 30-minute aim (`signoff/pending`,
+`bench_cpu_time`).
 
 ## Running it
 
@@ -80,6 +88,15 @@ make sine     # the whole DAC plays the sine at typical, prints its figures, wri
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
+Three more targets are run by hand and their results recorded, because they
+take too long or prove a point once:
+
+```
+make layout       # draws the MSB slice into build/layout/kd_msb_slice.gds and redraws its picture
+make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
+make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
+```
+
 `make check` is the project's test command, and CI runs it through `.ci/run`.
 Items that are not met or not built yet are listed with their reasons in
 `signoff/pending`, which `make check` prints before the sign-off run.
@@ -89,9 +106,11 @@ Items that are not met or not built yet are listed with their reasons in
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, the top level `kd_dac` among them |
-| `benches/` | ngspice decks of the `sine`, `skew` and `latch` benches |
+| `benches/` | ngspice decks of the `sine`, `skew`, `latch`, `steps`, `stability` and `startup` benches |
+| `layout/` | The klayout.db script that draws the MSB slice, and the one that pictures it |
+| `crossings/` | The corners of the crossing runs, outside CI |
 | `rtl/` | The decoder and its cosimulation wrapper |
 | `kedrin/` | Measurements, bench post-processing and the `linearity` command bench |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/` |
-| `doc/` | The design review table and the notes on design failures |
+| `signoff/` | The sign-off configurations of the whole DAC and of the drawn slice, the locked limits and the pending list |
+| `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and the R4 bias in `tests/patches/` |
+| `doc/` | The design review table, the slice layout, the crossings, and the notes on design failures |
