@@ -41,11 +41,11 @@ sign-off report, except where a row says otherwise.
 |---|---|---|---|---|---|---|
 | Switch-gate skew (ps) | ≤ 5 | 2.26 | 0.99 | 1.72 | 2.47 | extracted slice |
 | Failed latch writes, 200 samples | 0 | | 0 | 0 | | schematic |
-| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | @DNL@ | | | schematic |
-| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | @INL@ | | | schematic |
-| Phase margin of the reference loop (°) | ≥ 60 | @PM@ | schematic |
-| Start-up settling (µs) | ≤ 5 | @SU@ | schematic |
-| SFDR, SNDR, full scale, power, HD2 | | not measured | | | | extracted slice |
+| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
+| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
+| Phase margin of the reference loop (°) | ≥ 60 | 76.98 | 77.31 | 77.92 | 75.78 | schematic |
+| Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
+| SFDR, SNDR, full scale, power, HD2 | | not measured | not measured | not measured | not measured | extracted slice |
 
 The sine rows (SFDR, SNDR, full scale, power and both HD2 figures) have no
 figure for the circuits as they now stand. In that CI run each sine run was
@@ -55,7 +55,9 @@ to simulate than the first cut. The limit is now 100 minutes. The figures of
 the first cut (schematic, NMOS pass gates) no longer describe the design and
 are not repeated here.
 
-The skew row is judged on the nominal slice. Over 27 mismatch samples at tt
+The latch bench of that run wrote four times of each polarity, and the
+bench now writes twice (commit `ce038f1`). The skew row is judged on the
+nominal slice. Over 27 mismatch samples at tt
 on the extracted slice the worst skew of the seven cells was 4.4 to 9.3 ps
 (`doc/failures/skew_mismatch.rst`). The middle and 4 LSB cells step within
 10 ps of the MSB cells at every corner, and the 1 LSB cell 11 to 17 ps early
@@ -65,8 +67,10 @@ extracted figures in `doc/layout.rst`.
 
 ![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
 
-That CI run took @CITIME@, far over the 30-minute aim (`signoff/pending`,
-`bench_cpu_time`).
+That CI run took 93 minutes on 8 cores, far over the 30-minute aim
+(`signoff/pending`, `bench_cpu_time`), and ended in SIGNOFF FAIL for the
+whole DAC because of the sine time-outs. The slice's own configuration ended
+in SIGNOFF PASS.
 
 ## Running it
 
