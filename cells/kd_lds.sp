@@ -51,7 +51,7 @@ xa2_p a2 a1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
 xa2_n a2 a1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
 xa3_p a3 a2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
 xa3_n a3 a2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
-xa4_p ga a3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8 $ above P/N = 2, because the rising gate lagged at the slow corners
+xa4_p ga a3 vddd vddd sg13_lv_pmos w=50.4u l=0.13u ng=8 $ centres the rise-to-fall skew between the sf and fs crossings
 xa4_n ga a3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4 $ 40 ps 20-80 % edges on the switch gate
 
 * buffer to gb, identical
@@ -61,6 +61,6 @@ xb2_p b2 b1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
 xb2_n b2 b1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
 xb3_p b3 b2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
 xb3_n b3 b2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
-xb4_p gb b3 vddd vddd sg13_lv_pmos w=52u l=0.13u ng=8
+xb4_p gb b3 vddd vddd sg13_lv_pmos w=50.4u l=0.13u ng=8
 xb4_n gb b3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4
 .ends kd_lds

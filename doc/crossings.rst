@@ -176,3 +176,41 @@ is kept as a row of its own. The switch stays saturated at ff_hot_low with
 ``linearity`` bench) lies inside the plan's window of 0.32 to 0.49 V. The
 common-node excursion is above the plan's 50 mV at every crossing, as at the
 sign-off corners (``signoff/pending``).
+
+Rerun on the final cells
+------------------------
+
+``make crossings`` was rerun on commit ``cab284e`` with the extracted slice
+(final latch buffer PMOS 52 um). Stability, start-up, linearity and latch
+held at every crossing. The skew bench missed at the two sf crossings:
+5.96 ps at sf_cold and 5.39 ps at sf_hot. The rising gate led the falling
+one by 5.5 to 5.7 ps in every cell. The rising gate's path from the latch node
+has three PMOS-driven edges and two NMOS-driven ones, so a fast PMOS against a
+slow NMOS moves it early. The schematic slice at sf_cold gave 2.4 ps, so the
+wiring roughly doubles this sensitivity.
+
+The final buffer's PMOS was narrowed to centre that skew between the sf and
+fs crossings. Scratch copies were run with ``signoff sim crossings/crossings.toml
+skew`` at all eleven corners on the extracted slice. At 48 um the worst was
+7.07 ps at fs_hot, at 49.6 um 5.26 ps at fs_hot, and at 50.4 um it met
+everywhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - skew (ps, ≤ 5)
+     - latch failed writes
+   * - tt / ss_hot / ss_cold / ff_cold
+     - 1.10 / 2.83 / 0.47 / 1.73
+     - 0 / 0 / 0 / 0
+   * - ff_hot_low / ss_hot_highres / ff_cold_lowres
+     - 0.99 / 0.99 / 1.16
+     - 0 / 0 / 0
+   * - sf_cold / sf_hot / fs_cold / fs_hot
+     - 4.77 / 4.14 / 2.81 / 4.40
+     - 0 / 0 / 0 / 0
+
+The latch bench in that run took the nominal sample only (``--samples 0``).
+``kd_lds`` now has the 50.4 um buffer. The sine figures in
+``doc/failures/sine_extracted_slice.rst`` come from the 52 um buffer.

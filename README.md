@@ -45,15 +45,20 @@ sign-off report, except where a row says otherwise.
 | INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
 | Phase margin of the reference loop (°) | ≥ 60 | 76.98 | 77.31 | 77.92 | 75.78 | schematic |
 | Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
-| SFDR, SNDR, full scale, power, HD2 | | not measured | not measured | not measured | not measured | extracted slice |
+| SFDR (dBc), final buffer 52 µm | ≥ 55 | 56.77 | 54.12 | 52.21 | 66.02 | extracted slice, `signoff sim sine` a corner a run |
+| SNDR (dB), final buffer 52 µm | ≥ 50 | 49.83 | 47.28 | 45.42 | 57.95 | extracted slice, same runs |
+| Full scale (mA), power (mW) | 1.96 to 2.04, ≤ 7 | 2.0039, 4.3754 | | | | extracted slice, same run |
 
-The sine rows (SFDR, SNDR, full scale, power and both HD2 figures) have no
-figure for the circuits as they now stand. In that CI run each sine run was
-stopped by its 60-minute limit at 57 CPU-minutes, because the extracted slice
-and the transmission-gate latch made the whole DAC about three times slower
-to simulate than the first cut. The limit is now 100 minutes. The figures of
-the first cut (schematic, NMOS pass gates) no longer describe the design and
-are not repeated here.
+The sine figures come from one `signoff sim signoff/kedrin.toml sine --corner C`
+run a corner, on commit `cab284e`, before the final latch buffer went from 52 to
+50.4 µm. SFDR and SNDR miss at tt and both slow corners, and they stand in
+`signoff/pending`. The schematic slice gives 65.42 dBc and 57.68 dB at tt, so the
+drawn slice costs about 8.6 dB; the cause is open
+(`doc/failures/sine_extracted_slice.rst`). Each sine run took 56 to 59 minutes.
+
+The skew figures in the table are from the 52 µm buffer. With the 50.4 µm buffer
+the extracted slice gives 0.47 to 4.77 ps at the four corners and the seven
+crossings (`doc/crossings.rst`).
 
 The latch bench of that run wrote four times of each polarity, and the
 bench now writes twice (commit `ce038f1`). The skew row is judged on the
