@@ -48,3 +48,16 @@ extracted. A run at ss_hot with ``reltol=1e-4`` (KLU kept), from the deck
 that signoff wrote for the sine at ss_hot, was started once and stopped
 before it finished, to leave the cores to a whole sign-off run. It has not
 been run to the end, so the rows still rest on ``reltol=1e-3``.
+
+A profile of the present circuit: the deck that signoff wrote for the sine at
+tt on commit ``cab284e`` was cut to 60 ns in a scratch copy and run with
+ngspice's ``rusage all``, once with the extracted slice and once with its
+schematic. The extracted slice took 230 s, of which 207 s was matrix load (the
+PSP devices' evaluation) and 9 s factoring and solving. The schematic slice
+took 189 s. Magic extracts each finger as a device of its own, so the slice
+grows from 308 to 658 transistors and the DAC to about 1,850. The steps are
+short only in about 1 ns after each clock and data edge, and the 100 ps
+largest step holds between them. A whole record took 56 to 59 minutes a
+corner (``signoff sim sine``, one corner a run, four at once). The bench's
+limit stays 100 minutes. Cutting the time needs fewer device evaluations, not
+another solver, and no change has been tried yet.
