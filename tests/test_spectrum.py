@@ -67,6 +67,33 @@ def test_bins_above_sixty_four_do_not_count():
     assert result["sfdr_dbc"] == pytest.approx(70.0, abs=0.01)
 
 
+def glitch_train(offset, width=20e-12, area=1e-12):
+    """Narrow triangles, one a sample at `offset` into it, with areas that follow the bin-7 sine.
+
+    Only the triangles' corners are points, as a simulator gives them. Their
+    exact spectrum is the bin-7 tone of amplitude area / PERIOD (times a
+    triangle's transform, within 2e-5 of 1 up to bin 64) and nothing else in
+    bins 1 to 64, wherever the triangles sit in the sample.
+    """
+    n = np.arange(SAMPLES)
+    areas = area * np.sin(2 * np.pi * 7 * n / SAMPLES + 0.4)
+    start = n * PERIOD + offset
+    t = np.column_stack((start, start + width / 2, start + width)).ravel()
+    x = np.column_stack((np.zeros(SAMPLES), 2 * areas / width, np.zeros(SAMPLES))).ravel()
+    return np.concatenate(([0.0], t, [RECORD])), np.concatenate(([0.0], x, [0.0]))
+
+
+@pytest.mark.parametrize("offset", [0.3e-12, 11e-12, 37.7e-12, 2.4e-9])
+def test_narrow_glitches_count_whole_wherever_they_fall(offset):
+    print(f"20 ps triangles {offset * 1e12:.1f} ps into each sample, areas following the tone")
+    t, x = glitch_train(offset)
+    result = coherent(t, x, 0.0, PERIOD)
+    fundamental = result["spectrum"][7]
+    print(f"fundamental {fundamental:.6g}, SFDR {result['sfdr_dbc']:.1f} dBc")
+    assert fundamental == pytest.approx((1e-12 / PERIOD) ** 2 / 2, rel=1e-4)
+    assert result["sfdr_dbc"] > 100.0
+
+
 def test_ideal_codes_are_a_full_scale_sine():
     codes = ideal_codes()
     assert codes.shape == (128,)

@@ -168,3 +168,70 @@ The first and the "after" runs used the schematic of the MSB slice
 (``--schematic``). With the extracted slice the bench stops at its ``.ic``
 line, because the latch nodes of the drawn slice have flat names
 (``xl0_m`` for ``xl0.m``).
+
+That stop no longer happens. ``signoff sim signoff/kedrin.toml steps
+--corner C`` on commit ``28d8ba9`` ran on the extracted slice at the four
+corners (tt alone, then the other three with ``-j 3``). The lags below are
+the bench's figures, the worst of the two step directions, against MSB cell 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, extracted slice
+     - MSB step (ps)
+     - Middle (ps)
+     - 4 LSB (ps)
+     - 1 LSB (ps)
+     - ``cksb`` after ``ckmb`` (ps)
+   * - tt
+     - 1276.9
+     - 9.6
+     - 13.6
+     - 36.9
+     - 17.2
+   * - ss_hot
+     - 1747.6
+     - 53.2
+     - 94.4
+     - 252.2
+     - 27.1
+   * - ss_cold
+     - 1726.6
+     - 28.2
+     - 54.8
+     - 135.8
+     - 27.3
+   * - ff_cold
+     - 1059.1
+     - 15.4
+     - 6.0
+     - 14.4
+     - 11.7
+
+At ss_hot and ss_cold the up step reads early and the down step late by about
+the same amount, and the bench's empty reference slot moves by 0.84 and
+0.43 uA there, against 0.095 uA at tt. Read without the reference
+subtraction (the bench prints both), the middle cell steps 18 to 24 ps before
+the MSB cell at ss_hot and 13 to 15 ps at ss_cold, the 4 LSB cell 33 to 36 and
+25 to 28 ps, and the 1 LSB cell 38 to 43 and 29 to 34 ps. The MSB gates cross
+45 to 50 ps after the middle cells' at the slow corners and 20 ps at tt; the
+slice's clock branch ``cksb`` rises 12 to 27 ps after ``ckmb`` with the
+extracted spine on it. So the drawn slice's clock spine and gate wiring slow
+the MSB cells more at the slow corners than the estimated loads slow the
+middle and LSB cells, and a single size of the slice's clock branch would
+trade tt against the slow corners. The middle and LSB cells are not drawn, so
+their own wiring is still an estimate.
+
+What it costs: the sine at ss_cold on the extracted slice, same commit, gives
+68.82 dBc and 59.91 dB (``doc/failures/sine_extracted_slice.rst``), and a
+37 ps lag of the 1 LSB step alone, applied to the ideal codes of the sine
+record (a numpy sum of the steps, no simulation), gives its largest spur at
+−106 dBc. The plan's 10 ps is missed and stands in ``signoff/pending``; the
+next step is to draw the middle and LSB cells, or to carry the slice's
+extracted per-cell loads into their estimates, and then to trim the slice's
+clock branch at every corner.
+
+The SFDR figures in this note (52.1 dBc at ff_cold among them) were read by
+the sine post script before its spectrum was fixed, from 64 points a sample,
+which aliased the switching glitches (``doc/failures/sine_extracted_slice.rst``).
+They are kept as they were read.

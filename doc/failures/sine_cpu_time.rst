@@ -46,8 +46,45 @@ machine, so the bench's time limit is now 60 minutes. The comparison of the
 two tolerances was meant to be repeated at the worst corner with the slice
 extracted. A run at ss_hot with ``reltol=1e-4`` (KLU kept), from the deck
 that signoff wrote for the sine at ss_hot, was started once and stopped
-before it finished, to leave the cores to a whole sign-off run. It has not
-been run to the end, so the rows still rest on ``reltol=1e-3``.
+before it finished, to leave the cores to a whole sign-off run.
+
+The comparison was then made on commit ``28d8ba9`` with the slice extracted,
+in two scratch copies of the project that differ only in the deck's
+``.option`` line, each corner a run of ``signoff sim signoff/kedrin.toml sine
+--corner C -j 1``, six to eight runs sharing the eight cores. Figures are
+read with the fixed spectrum (``doc/failures/sine_extracted_slice.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reltol
+     - Elapsed (s)
+     - SFDR (dBc)
+     - SNDR (dB)
+     - HD2 single-ended (dBc)
+   * - tt, 1e-3
+     - 1903
+     - 71.26
+     - 62.51
+     - −62.60
+   * - tt, 1e-4
+     - 3736
+     - 71.24
+     - 62.65
+     - −62.51
+   * - ss_cold, 1e-3
+     - 1979
+     - 68.82
+     - 59.91
+     - −63.21
+   * - ss_cold, 1e-4
+     - 3820
+     - 69.25
+     - 60.14
+     - −63.09
+
+The tighter tolerance moves the rows by at most 0.43 dB and doubles the time,
+and the rows keep more than 9 dB of margin, so the bench stays at 1e-3.
 
 A profile of the present circuit: the deck that signoff wrote for the sine at
 tt on commit ``cab284e`` was cut to 60 ns in a scratch copy and run with
@@ -58,6 +95,12 @@ took 189 s. Magic extracts each finger as a device of its own, so the slice
 grows from 308 to 658 transistors and the DAC to about 1,850. The steps are
 short only in about 1 ns after each clock and data edge, and the 100 ps
 largest step holds between them. A whole record took 56 to 59 minutes a
-corner (``signoff sim sine``, one corner a run, four at once). The bench's
-limit stays 100 minutes. Cutting the time needs fewer device evaluations, not
+corner (``signoff sim sine``, one corner a run, four at once). On commit
+``28d8ba9`` the runs of the comparison above took 29 to 33 minutes a corner
+at 1e-3 on this machine. The bench's limit stays 100 minutes. Cutting the time needs fewer device evaluations, not
 another solver, and no change has been tried yet.
+
+The SFDR and SNDR figures of the first tolerance comparison (the earlier
+``kd_lds`` sizing) were read from
+64 points a sample, before the spectrum was fixed to integrate the
+simulator's points exactly (``doc/failures/sine_extracted_slice.rst``).

@@ -14,29 +14,64 @@ def _db(ratio):
         return float(10.0 * np.log10(ratio))
 
 
-def coherent(t, x, t0, period, samples=128, points=64, cycles=7):
-    """SFDR, SNDR and HD2 of a coherent record, from the continuous waveform."""
+def fourier_bins(t, x, t0, length, bins):
+    """Fourier coefficients of the piecewise-linear waveform (t, x) over [t0, t0 + length].
+
+    Each segment between two simulator points is integrated exactly against
+    exp(-j 2 pi k (t - t0) / length), so a glitch shorter than any resampling
+    grid counts with its whole area and shape. Coefficient k is
+    (1 / length) times that integral, so a cosine of amplitude A at bin k > 0
+    gives A / 2.
+    """
+    inside = (t > t0) & (t < t0 + length)
+    tt = np.concatenate(([t0], t[inside], [t0 + length]))
+    xx = np.concatenate((np.interp([t0], t, x), x[inside], np.interp([t0 + length], t, x)))
+
+    # Points at one instant (a step) leave a segment of zero length
+    h = np.diff(tt)
+    keep = h > 0
+    start, stop, h = tt[:-1][keep] - t0, tt[1:][keep] - t0, h[keep]
+    x0, x1 = xx[:-1][keep], xx[1:][keep]
+    slope = (x1 - x0) / h
+
+    coefficients = np.empty(len(bins), dtype=complex)
+    for index, k in enumerate(bins):
+        if k == 0:
+            coefficients[index] = np.sum(0.5 * (x0 + x1) * h) / length
+            continue
+        w = 2.0 * np.pi * k / length
+        e0, e1 = np.exp(-1j * w * start), np.exp(-1j * w * stop)
+        # Integral over one segment of (x0 + slope (t - start)) exp(-j w t)
+        integral = (x0 * e0 - x1 * e1) / (1j * w) + slope * (e1 - e0) / (w * w)
+        coefficients[index] = np.sum(integral) / length
+    return coefficients
+
+
+def coherent(t, x, t0, period, samples=128, cycles=7):
+    """SFDR, SNDR and HD2 of a coherent record, from the continuous waveform.
+
+    The bins are the exact Fourier coefficients of the piecewise-linear
+    waveform over the record window, not of a resampled copy, so switching
+    glitches of about 100 ps are neither lost nor aliased.
+    """
     t, x = _waveform(t, x, "spectrum input")
     if not (np.isfinite(t0) and np.isfinite(period)) or period <= 0:
         raise ValueError(f"spectrum: bad window start {t0!r} or period {period!r}")
-    if int(samples) != samples or int(points) != points or samples < 4 or points < 1:
-        raise ValueError(f"spectrum: bad samples {samples!r} or points {points!r}")
-    half = samples // 2
+    if int(samples) != samples or samples < 4:
+        raise ValueError(f"spectrum: bad samples {samples!r}")
+    half = int(samples) // 2
     if not 1 <= cycles < half / 2:
         raise ValueError(f"spectrum: {cycles} cycles leave HD2 outside bins 1..{half}")
 
-    # Resample the window linearly, no window function
-    count = int(samples) * int(points)
-    step = period / points
-    grid = t0 + step * np.arange(count)
-    if grid[0] < t[0] or grid[-1] > t[-1]:
+    length = int(samples) * period
+    if t0 < t[0] or t0 + length > t[-1]:
         raise ValueError(
-            f"spectrum: window {grid[0]:.6g} to {grid[-1]:.6g} s is not inside "
+            f"spectrum: window {t0:.6g} to {t0 + length:.6g} s is not inside "
             f"the waveform's {t[0]:.6g} to {t[-1]:.6g} s")
-    resampled = np.interp(grid, t, x)
 
-    # Take power per bin, single-sided
-    amplitude = np.fft.rfft(resampled)[: half + 1] / count
+    # Take power per bin, single-sided, no window function: a sine of
+    # amplitude A gives coefficients of magnitude A / 2 and power A^2 / 2
+    amplitude = fourier_bins(t, x, t0, length, range(half + 1))
     power = np.abs(amplitude) ** 2
     power[1:] *= 2.0
 

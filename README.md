@@ -45,16 +45,18 @@ sign-off report, except where a row says otherwise.
 | INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
 | Phase margin of the reference loop (°) | ≥ 60 | 76.98 | 77.31 | 77.92 | 75.78 | schematic |
 | Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
-| SFDR (dBc), final buffer 52 µm | ≥ 55 | 56.77 | 54.12 | 52.21 | 66.02 | extracted slice, `signoff sim sine` a corner a run |
-| SNDR (dB), final buffer 52 µm | ≥ 50 | 49.83 | 47.28 | 45.42 | 57.95 | extracted slice, same runs |
-| Full scale (mA), power (mW) | 1.96 to 2.04, ≤ 7 | 2.0039, 4.3754 | | | | extracted slice, same run |
+| SFDR (dBc) | ≥ 55 | 71.26 | 68.27 | 68.82 | 70.70 | extracted slice, `signoff sim sine` a corner a run |
+| SNDR (dB) | ≥ 50 | 62.51 | 59.63 | 59.91 | 62.29 | extracted slice, same runs |
+| Full scale (mA), power (mW) | 1.96 to 2.04, ≤ 7 | 2.0039, 4.3681 | | | | extracted slice, same run |
 
 The sine figures come from one `signoff sim signoff/kedrin.toml sine --corner C`
-run a corner, on commit `cab284e`, before the final latch buffer went from 52 to
-50.4 µm. SFDR and SNDR miss at tt and both slow corners, and they stand in
-`signoff/pending`. The schematic slice gives 65.42 dBc and 57.68 dB at tt, so the
-drawn slice costs about 8.6 dB; the cause is open
-(`doc/failures/sine_extracted_slice.rst`). Each sine run took 56 to 59 minutes.
+run a corner, on commit `28d8ba9` (final latch buffer 50.4 µm), read with the
+fixed spectrum. The spectrum used to resample the output at 64 points a
+sample, which aliased the 100 ps switching glitches and read 51.8 to 65.0 dBc
+from the same runs; it now integrates the simulator's points exactly
+(`doc/failures/sine_extracted_slice.rst`). The schematic slice gives 70.89 dBc
+and 62.28 dB at tt. Each sine run took 29 to 33 minutes, and a rerun at
+reltol 1e-4 moved the rows by at most 0.43 dB (`doc/failures/sine_cpu_time.rst`).
 
 The skew figures in the table are from the 52 µm buffer. With the 50.4 µm buffer
 the extracted slice gives 0.47 to 4.77 ps at the four corners and the seven
@@ -62,11 +64,12 @@ crossings (`doc/crossings.rst`).
 
 The latch bench of that run wrote four times of each polarity, and the
 bench now writes twice (commit `ce038f1`). The skew row is judged on the
-nominal slice. Over 27 mismatch samples at tt
-on the extracted slice the worst skew of the seven cells was 4.4 to 9.3 ps
-(`doc/failures/skew_mismatch.rst`). The middle and 4 LSB cells step within
-10 ps of the MSB cells at every corner, and the 1 LSB cell 11 to 17 ps early
-(`steps` bench, schematic, `doc/failures/segment_timing.rst`). The crossings
+nominal slice. Over 30 mismatch samples at tt
+on the extracted slice the worst skew of the seven cells was 4.22 to 9.96 ps,
+mean 6.04 ps, σ 1.31 ps (`doc/failures/skew_mismatch.rst`). On the schematic
+the middle and 4 LSB cells step within 10 ps of the MSB cells at every corner,
+and the 1 LSB cell 11 to 17 ps early. With the slice extracted the slow
+corners miss that 10 ps (`steps` bench, `doc/failures/segment_timing.rst`). The crossings
 of the corners are in `doc/crossings.rst`, and the slice's floorplan and
 extracted figures in `doc/layout.rst`.
 
