@@ -34,51 +34,51 @@ The MSB slice is drawn (`layout/kd_msb_slice.py`), clean in the kit's DRC and
 matched in LVS (315 devices), and its extracted netlist (capacitance only,
 1117 fF of wiring) stands in the whole DAC wherever a bench uses the slice.
 Every other block is simulated as its schematic. The figures below come from
-the CI run of commit `7fee86d` (`.ci/run` in a fresh clone), read from its
-sign-off report, except where a row says otherwise.
+the CI run of commit `9260396` (`.ci/run` in a fresh clone), read from its
+sign-off report.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Switch-gate skew (ps) | ≤ 5 | 2.26 | 0.99 | 1.72 | 2.47 | extracted slice |
+| SFDR (dBc) | ≥ 55 | 71.26 | 68.27 | 68.82 | 70.70 | extracted slice |
+| SNDR (dB) | ≥ 50 | 62.51 | 59.63 | 59.91 | 62.29 | extracted slice |
+| HD2, differential (dBc), stretch | ≤ −65 | −108.52 | | | | extracted slice |
+| HD2, single-ended (dBc), no limit | | −62.6 | | | | extracted slice |
+| Switch-gate skew (ps) | ≤ 5 | 1.1 | 2.83 | 0.47 | 1.73 | extracted slice |
 | Failed latch writes, 200 samples | 0 | | 0 | 0 | | schematic |
 | DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
 | INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
 | Phase margin of the reference loop (°) | ≥ 60 | 76.98 | 77.31 | 77.92 | 75.78 | schematic |
 | Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
-| SFDR (dBc) | ≥ 55 | 71.26 | 68.27 | 68.82 | 70.70 | extracted slice, `signoff sim sine` a corner a run |
-| SNDR (dB) | ≥ 50 | 62.51 | 59.63 | 59.91 | 62.29 | extracted slice, same runs |
-| Full scale (mA), power (mW) | 1.96 to 2.04, ≤ 7 | 2.0039, 4.3681 | | | | extracted slice, same run |
+| Full scale (mA) | 1.96 to 2.04 at tt | 2.0039 | | | | extracted slice |
+| Power (mW) | ≤ 7 at tt | 4.3681 | | | | extracted slice |
 
-The sine figures come from one `signoff sim signoff/kedrin.toml sine --corner C`
-run a corner, on commit `28d8ba9` (final latch buffer 50.4 µm), read with the
-fixed spectrum. The spectrum used to resample the output at 64 points a
-sample, which aliased the 100 ps switching glitches and read 51.8 to 65.0 dBc
-from the same runs; it now integrates the simulator's points exactly
+The sine spectrum integrates the simulator's points exactly. It used to
+resample the output at 64 points a sample, which aliased the 100 ps switching
+glitches and read 51.8 to 65.0 dBc from the same runs
 (`doc/failures/sine_extracted_slice.rst`). The schematic slice gives 70.89 dBc
-and 62.28 dB at tt. Each sine run took 29 to 33 minutes, and a rerun at
-reltol 1e-4 moved the rows by at most 0.43 dB (`doc/failures/sine_cpu_time.rst`).
+and 62.28 dB at tt, and a rerun at reltol 1e-4 moved the rows by at most
+0.43 dB (`doc/failures/sine_cpu_time.rst`). The slow corners hold both rows
+with more than 9 dB to spare, though the smallest source or cascode
+saturation margins there (28.4 mV at ss_hot, 25.9 mV at ss_cold) stay under
+the plan's 50 mV (`signoff/pending`).
 
-The skew figures in the table are from the 52 µm buffer. With the 50.4 µm buffer
-the extracted slice gives 0.47 to 4.77 ps at the four corners and the seven
-crossings (`doc/crossings.rst`).
-
-The latch bench of that run wrote four times of each polarity, and the
-bench now writes twice (commit `ce038f1`). The skew row is judged on the
-nominal slice. Over 30 mismatch samples at tt
-on the extracted slice the worst skew of the seven cells was 4.22 to 9.96 ps,
-mean 6.04 ps, σ 1.31 ps (`doc/failures/skew_mismatch.rst`). On the schematic
-the middle and 4 LSB cells step within 10 ps of the MSB cells at every corner,
-and the 1 LSB cell 11 to 17 ps early. With the slice extracted the slow
-corners miss that 10 ps (`steps` bench, `doc/failures/segment_timing.rst`). The crossings
-of the corners are in `doc/crossings.rst`, and the slice's floorplan and
-extracted figures in `doc/layout.rst`.
+The skew row is judged on the nominal slice; the seven crossings give 0.99 to
+4.77 ps (`doc/crossings.rst`). Over 30 mismatch samples at tt on the extracted
+slice the worst skew of the seven cells was 4.22 to 9.96 ps, mean 6.04 ps,
+σ 1.31 ps (`doc/failures/skew_mismatch.rst`). On the schematic the middle and
+4 LSB cells step within 10 ps of the MSB cells at every corner, and the 1 LSB
+cell 11 to 17 ps early. With the slice extracted the slow corners miss that
+10 ps (`steps` bench, `doc/failures/segment_timing.rst`). The slice's
+floorplan and extracted figures are in `doc/layout.rst`.
 
 ![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
 
-That CI run took 93 minutes on 8 cores, far over the 30-minute aim
-(`signoff/pending`, `bench_cpu_time`), and ended in SIGNOFF FAIL for the
-whole DAC because of the sine time-outs. The slice's own configuration ended
-in SIGNOFF PASS.
+That CI run took 32 minutes on 8 cores, against the 30-minute aim. The
+slice's own configuration ended in SIGNOFF PASS, with its planted layout fault
+caught. The whole DAC ended in SIGNOFF OPEN: every row that is built is met,
+both planted circuit faults are caught, and what stays open is the decoder's
+bench and flow and the model's goal, which are not built yet
+(`signoff/pending`).
 
 ## Running it
 
