@@ -7,7 +7,7 @@ import numpy as np
 from kedrin import sine
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
-from kedrin.measure.spectrum import coherent, hold, ideal_codes
+from kedrin.measure.spectrum import coherent, fourier_bins, hold, ideal_codes
 from kedrin.post.common import exit_on_error
 
 OUTPUT_FILE = "sine_out.dat"
@@ -22,11 +22,9 @@ MARGIN_COLUMNS = [f"{device}_{quantity}" for device in MARGIN_DEVICES for quanti
 
 
 def window_mean(t, x):
-    """Mean of x over the record window, by the trapezoid rule."""
-    inside = (t >= sine.WINDOW_START) & (t <= sine.WINDOW_STOP)
-    grid = np.concatenate(([sine.WINDOW_START], t[inside], [sine.WINDOW_STOP]))
-    values = np.interp(grid, t, x)
-    return np.trapezoid(values, grid) / (sine.WINDOW_STOP - sine.WINDOW_START)
+    """Mean of x over the record window: the DC bin of the piecewise-linear waveform."""
+    length = sine.WINDOW_STOP - sine.WINDOW_START
+    return float(fourier_bins(t, x, sine.WINDOW_START, length, [0])[0].real)
 
 
 def spectrum_figures(data):
