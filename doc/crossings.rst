@@ -212,5 +212,6 @@ everywhere:
      - 0 / 0 / 0 / 0
 
 The latch bench in that run took the nominal sample only (``--samples 0``).
-``kd_lds`` now has the 50.4 um buffer. The sine figures in
-``doc/failures/sine_extracted_slice.rst`` come from the 52 um buffer.
+``kd_lds`` now has the 50.4 um buffer. In
+``doc/failures/sine_extracted_slice.rst`` the first table (the symptom) comes
+from the 52 um buffer, and the results from the 50.4 um buffer.

@@ -96,9 +96,10 @@ grows from 308 to 658 transistors and the DAC to about 1,850. The steps are
 short only in about 1 ns after each clock and data edge, and the 100 ps
 largest step holds between them. A whole record took 56 to 59 minutes a
 corner (``signoff sim sine``, one corner a run, four at once). On commit
-``28d8ba9`` the runs of the comparison above took 29 to 33 minutes a corner
-at 1e-3 on this machine. The bench's limit stays 100 minutes. Cutting the time needs fewer device evaluations, not
-another solver, and no change has been tried yet.
+``28d8ba9`` the 1e-3 runs of the comparison above took 32 and 33 minutes,
+and the ss_hot and ff_cold runs of the same batch 29 and 30 minutes. The
+bench's limit stays 100 minutes. Cutting the time needs fewer device
+evaluations, not another solver, and no change has been tried yet.
 
 The SFDR and SNDR figures of the first tolerance comparison (the earlier
 ``kd_lds`` sizing) were read from
