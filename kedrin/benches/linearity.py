@@ -1,12 +1,11 @@
 """Static linearity of the source array over every code, by superposition."""
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
+from kedrin import spice
 from kedrin.measure.io import read_wrdata
 from kedrin.measure.linearity import CODES, code_levels, dnl_inl, steering, worst
 
@@ -204,16 +203,6 @@ def code_linearity(folder):
     return levels, dnl_worst, inl_worst
 
 
-def printed_values(log):
-    values = {}
-    for name, number in re.findall(r"^(\S+)\s+=\s+(\S+)\s*$", log, re.MULTILINE):
-        try:
-            values[name.lower()] = float(number)
-        except ValueError:
-            pass
-    return values
-
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -228,24 +217,13 @@ def main():
     write_deck(deck, header, netlist, vdd, cells, replica, internal_nodes)
     print(f"linearity: deck written to {deck}")
 
-    # Line-buffer the printed values, so that a note on stderr never lands inside a number
-    log_path = os.path.join(folder, "linearity.log")
-    with open(log_path, "w") as log_file:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "linearity.sp"], cwd=folder,
-                                stdout=log_file, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        log = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}")
-    for pattern in (r"^\s*error", r"aborted", r"failed!"):
-        if re.search(pattern, log, re.IGNORECASE | re.MULTILINE):
-            raise BenchError(f"ngspice reported a failure, see {log_path}")
+    log = spice.run("linearity.sp", folder, "linearity.log")
 
     # Solve the IOUTA level at each code from the cells' currents
     levels, dnl_worst, inl_worst = code_linearity(folder)
 
     # Collect the full-scale operating point
-    values = printed_values(log)
+    values = spice.printed_values(log)
     for name in ["full_scale_current", "replica_current", "v(vbp)", "v(vbc)",
                  "switch_margin", "switch_threshold"]:
         if name not in values:
@@ -289,6 +267,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, spice.SimulationError, ValueError, OSError) as error:
         print(f"linearity: failed: {error}", file=sys.stderr)
         sys.exit(1)

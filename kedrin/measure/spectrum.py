@@ -75,6 +75,15 @@ def coherent(t, x, t0, period, samples=128, cycles=7):
     power = np.abs(amplitude) ** 2
     power[1:] *= 2.0
 
+    return tone_figures(power, cycles)
+
+
+def tone_figures(power, cycles):
+    """SFDR, SNDR and HD2 of one tone from single-sided bin powers 0 to half."""
+    power = np.asarray(power, dtype=float)
+    half = power.size - 1
+    if not 1 <= cycles < half / 2:
+        raise ValueError(f"spectrum: {cycles} cycles leave HD2 outside bins 1..{half}")
     fundamental = power[cycles]
     if not fundamental > 0:
         raise ValueError("spectrum: no power at the fundamental")
