@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/kd_decoder_cosim.so
 COSIM_WORK := $(COSIM_DIR)/vlnggen
 DECODER_RTL := rtl/kd_decoder_cosim.sv rtl/kd_decoder.sv
 
-.PHONY: deps cosim vectors test sine signoff check
+.PHONY: deps cosim vectors test sine signoff check flow
 
 cosim: $(COSIM_LIB)
 
@@ -51,6 +51,10 @@ signoff: cosim layout
 	done; exit $$status
 
 check: test signoff
+
+# The decoder through the kit's stock flow, timed at both corners; the run stays in build/flow
+flow:
+	$(PYTHON) flow/kd_decoder.py build/flow
 
 # Start-up with kd_casbias fed through a VBC cascode (design review R4). The bias is
 # patched in a copy under build/, and the target fails unless the startup row is
