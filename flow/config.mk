@@ -25,8 +25,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 
 # Place a little looser than the platform's 0.65
-# At 0.65 one Metal3 spacing violation held the detailed router for 27 iterations
-# (136 s); at 0.6 it is clean after 3.
+# At 0.65 one Metal3 spacing violation held the detailed router until its 28th
+# iteration (136 s); at 0.6 it is clean after 3.
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(KD_FLOW_DIR)/make_tracks.tcl
 
