@@ -101,3 +101,11 @@ crossings: cosim layout
 			> $(CROSSINGS_LOG)/$$bench.log 2>&1 || status=1; \
 		cat $(CROSSINGS_LOG)/$$bench.log; \
 	done; exit $$status
+
+# Datasheet plots from a sign-off run's spec folder; RUN_NAME goes into every caption
+RUN ?= build/signoff/kedrin/spec
+RUN_NAME ?=
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots/datasheet_plots.py $(RUN) doc/plots $(if $(RUN_NAME),--source "$(RUN_NAME)")
