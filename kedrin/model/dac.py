@@ -117,10 +117,13 @@ class Admittance:
     @classmethod
     def from_parameters(cls, table):
         try:
-            values = np.asarray(table["real"]) + 1j * np.asarray(table["imag"])
+            real, imag = np.asarray(table["real"], dtype=float), np.asarray(table["imag"], dtype=float)
+            if real.shape != imag.shape:
+                raise ModelError(f"admittance: real part of shape {real.shape}, imaginary {imag.shape}")
+            values = real + 1j * imag
             shares = np.asarray(table["codes"], dtype=float) / TOP
             return cls(shares, table["volts"], table["frequencies"], values)
-        except (KeyError, TypeError) as error:
+        except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"admittance: the block simulation's table is incomplete ({error})") from None
 
     def capacitance(self, share, volts):
@@ -226,12 +229,12 @@ def cell_shares(t, states, period, transition):
     a = ramps(t, previous[0], a_centre, half, states[changes])
     b = ramps(t, 1 - previous[0], b_centre, half, 1 - states[changes])
 
-    # Return what the common node held back, to the side that is on
+    # Return what the common node held back to the side that the cell now steers to
     held = 1.0 - a - b
     decay = np.exp(-(t[1] - t[0]) / transition.return_time)
     returned = lfilter([1 - decay], [1, -decay], held)
-    passing = a + b
-    to_side_a = np.divide(a, passing, out=np.full_like(a, 0.5), where=passing > 1e-9)
+    start = launch + min(transition.on_delay, transition.off_delay) - abs(transition.skew) / 2 - half
+    to_side_a = ramps(t, previous[0], start, 0.0, states[changes])
     return a, b, returned * to_side_a, returned * (1 - to_side_a)
 
 

@@ -1,0 +1,182 @@
+"""Model of errors and noise: known answers and bad block simulations."""
+
+import json
+
+import numpy as np
+import pytest
+
+from kedrin.measure.spectrum import coherent, hold, ideal_codes
+from kedrin.model import bench, blocks
+from kedrin.model.dac import (
+    TOP, Admittance, ModelError, Parameters, Transition, output_spectra, thermometer, tone_record)
+
+PERIOD = 5e-9
+FULL_SCALE = 2e-3
+CYCLES = 7
+POINTS = 1000
+
+
+def sine_codes():
+    return ideal_codes(128, CYCLES, 10)
+
+
+def ideal(**changes):
+    parameters = Parameters.ideal(FULL_SCALE, PERIOD)
+    for segment, transition in parameters.transitions.items():
+        parameters.transitions[segment] = Transition(**{**transition.__dict__, **changes})
+    return parameters
+
+
+def step_train(states, delay, bins, length):
+    """Coefficients of a unit step train at the sample edges plus a delay."""
+    changes = np.diff(np.r_[states[-1], states])
+    times = PERIOD * np.arange(states.size) + delay
+    omega = 2 * np.pi * np.asarray(bins) / length
+    return np.array([np.sum(changes * np.exp(-1j * w * times)) / (1j * w * length) for w in omega])
+
+
+def test_decoding_matches_the_code_weights():
+    codes = np.arange(TOP + 1)
+    weights = np.array([128] * 7 + [8] * 15 + [4, 2, 1])
+    assert np.array_equal(weights @ thermometer(codes), codes)
+
+
+def test_ideal_model_gives_the_ideal_codes_sfdr():
+    print("model: ideal DAC against the held ideal codes")
+    differential, single = tone_record(sine_codes(), CYCLES, PERIOD, ideal(), POINTS, noise=False)
+    t, x = hold(sine_codes(), PERIOD)
+    reference = coherent(t, x, 0.0, PERIOD)
+    assert differential["sfdr_dbc"] == pytest.approx(reference["sfdr_dbc"], abs=0.01)
+    assert 70 < differential["sfdr_dbc"] < 72
+    assert differential["sndr_db"] == pytest.approx(reference["sndr_db"], abs=0.01)
+
+
+def test_one_cell_current_error_gives_its_spur():
+    error = 0.01
+    clean = ideal()
+    faulty = ideal()
+    faulty.cell_currents = clean.cell_currents.copy()
+    faulty.cell_currents[3] *= 1 + error
+    spectra = [output_spectra(sine_codes(), PERIOD, p, POINTS, noise=False)["a"] for p in (clean, faulty)]
+    bins = np.arange(1, 65)
+    found = (spectra[1] - spectra[0])[bins]
+    expected = error * clean.cell_currents[3] * step_train(
+        thermometer(sine_codes())[3], PERIOD / 4, bins, 128 * PERIOD)
+    strong = np.abs(expected) > 1e-3 * np.abs(expected).max()
+    assert np.allclose(found[strong], expected[strong], rtol=2e-3)
+
+
+@pytest.mark.parametrize("skew", [20e-12, -20e-12])
+def test_skew_gives_its_second_harmonic_with_its_sign(skew):
+    """A path late by s makes every cell that turns to IOUTA s/2 early and every other s/2 late."""
+    shape = {"edge": 2e-12, "return_time": 40e-12}
+    plain = output_spectra(sine_codes(), PERIOD, ideal(**shape), POINTS, noise=False)
+    skewed = output_spectra(sine_codes(), PERIOD, ideal(skew=skew, **shape), POINTS, noise=False)
+    found = (skewed["a"] - skewed["b"] - plain["a"] + plain["b"])[2 * CYCLES]
+    # Every cell that switches counts, so a carry switches far more than its code step
+    states = thermometer(sine_codes())
+    weights = np.array([128] * 7 + [8] * 15 + [4, 2, 1])
+    steps = weights @ np.abs(states - np.roll(states, 1, axis=1)) / TOP
+    length = 128 * PERIOD
+    times = PERIOD * np.arange(128) + PERIOD / 4
+    expected = FULL_SCALE * skew * np.sum(steps * np.exp(-2j * np.pi * 2 * CYCLES * times / length)) / length
+    assert abs(found) == pytest.approx(abs(expected), rel=0.03)
+    assert abs(np.angle(found / expected)) < np.radians(3)
+
+
+def test_code_dependent_capacitance_gives_its_single_ended_hd2():
+    """q = C1 x v with v = R I x: HD2 of one output is 0.5 w C1 R."""
+    slope = 0.3e-12
+    shares = np.linspace(0, 1, 5)
+    volts = np.linspace(0, 0.25, 3)
+    frequencies = np.array([1.0, 10.9375e6, 21.875e6, 32.8125e6])
+    values = 2j * np.pi * frequencies[:, None, None] * (slope * shares[None, :, None]
+                                                        + 0 * volts[None, None, :])
+    parameters = ideal()
+    parameters.admittance = Admittance(shares, volts, frequencies, values)
+    _, single = tone_record(sine_codes(), CYCLES, PERIOD, parameters, POINTS, noise=False)
+    expected = 0.5 * 2 * np.pi * 10.9375e6 * slope * 100.0
+    assert single["hd2_dbc"] == pytest.approx(20 * np.log10(expected), abs=0.3)
+
+
+def test_constant_capacitance_adds_no_distortion():
+    shares = np.linspace(0, 1, 3)
+    volts = np.linspace(0, 0.25, 3)
+    frequencies = np.array([1.0, 10.9375e6, 21.875e6])
+    values = 2j * np.pi * frequencies[:, None, None] * 0.5e-12 * np.ones((1, 3, 3))
+    parameters = ideal()
+    parameters.admittance = Admittance(shares, volts, frequencies, values)
+    _, single = tone_record(sine_codes(), CYCLES, PERIOD, parameters, POINTS, noise=False)
+    assert single["hd2_dbc"] < -150
+
+
+def test_noise_density_sets_the_noise_floor():
+    parameters = ideal()
+    density = 50e-12
+    parameters.noise = (np.array([1.0, 1e9]), np.array([density, density]))
+    clean = output_spectra(sine_codes(), PERIOD, ideal(), POINTS, noise=False)["a"]
+    noisy = output_spectra(sine_codes(), PERIOD, parameters, POINTS, seed=3)["a"]
+    power = 2 * np.abs(noisy - clean)[1:65] ** 2
+    assert power.sum() == pytest.approx(density**2 * 100e6, rel=0.25)
+
+
+def block_record():
+    shares = [0, 512, 1023]
+    return {
+        "cell_currents": list(Parameters.ideal().cell_currents),
+        "transitions": {segment: {"on_delay": 1e-9, "off_delay": 1e-9, "skew": 0, "edge": 30e-12,
+                                  "return_time": 40e-12} for segment in ("msb", "mid", "lsb4", "lsb1")},
+        "admittance": {"codes": shares, "volts": [0, 0.1, 0.2], "frequencies": [1, 1e7],
+                       "real": np.zeros((2, 3, 3)).tolist(), "imag": np.full((2, 3, 3), 1e-9).tolist()},
+        "noise": {"frequencies": [1e3, 1e8], "current_density": [1e-11, 1e-11]},
+    }
+
+
+def test_block_record_loads_and_takes_the_2_lsb_cell_between_its_neighbours():
+    parameters = Parameters.from_dict(block_record())
+    assert parameters.transitions["lsb2"].edge == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.pop("noise"), "no 'noise'"),
+    (lambda r: r["transitions"].pop("mid"), "transitions missing for mid"),
+    (lambda r: r["transitions"]["msb"].pop("skew"), "transition msb"),
+    (lambda r: r["transitions"]["msb"].update(on_delay="soon"), "transition msb"),
+    (lambda r: r.update(cell_currents=[1e-6] * 24), "cell currents"),
+    (lambda r: r["admittance"].update(real=[[0.0]]), "admittance"),
+    (lambda r: r["admittance"].pop("volts"), "admittance"),
+    (lambda r: r["noise"].update(current_density=[1e-11]), "noise"),
+])
+def test_garbled_block_record_fails(change, message):
+    record = block_record()
+    change(record)
+    with pytest.raises(ModelError, match=message):
+        Parameters.from_dict(record)
+
+
+def test_parameter_file_missing_or_garbled(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        bench.load(str(tmp_path / "none.json"))
+    path = tmp_path / "model_parameters.json"
+    path.write_text("{ not json")
+    with pytest.raises(ModelError, match="not a parameter record"):
+        bench.load(str(path))
+    path.write_text(json.dumps(block_record()))
+    assert bench.load(str(path)).cell_currents.size == 25
+
+
+def test_ramp_outside_its_sample_fails():
+    parameters = ideal(on_delay=4.99e-9)
+    with pytest.raises(ModelError, match="leaves its own sample"):
+        output_spectra(sine_codes(), PERIOD, parameters, 100, noise=False)
+
+
+def test_block_outputs_missing_or_garbled(tmp_path):
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_rows(str(tmp_path / "model_admittance.dat"), 3)
+    path = tmp_path / "model_admittance.dat"
+    path.write_text("1 2 3\n4 5\n")
+    with pytest.raises(blocks.BlockError, match="2 columns"):
+        blocks.read_rows(str(path), 3)
+    with pytest.raises(ValueError, match="missing"):
+        blocks.transitions(str(tmp_path), {"a": 0.6e-12, "b": 0.6e-12})
