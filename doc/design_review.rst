@@ -27,7 +27,9 @@ bring it, and the item stands in ``signoff/pending``.
      - Both decoder registers on the rising edge. Masters close on the falling
        edge. CK and CKB from ``kd_clkdrv`` do not overlap.
      - The ``sine`` bench prints ``setup_margin_ns`` and ``hold_margin_ns`` at
-       the masters, at every corner.
+       the masters, at every corner. The ``decoder`` bench checks the
+       two-cycle latency in Icarus, and the ``flow`` bench times the routed
+       decoder at the slow and fast corners (``doc/flow.rst``).
    * - R2
      - At ss, 1.08 V, 0 °C an NMOS pass gate lifts the rising latch node to
        about 0.45 V, below a balanced buffer's threshold. The weak latch
@@ -93,7 +95,10 @@ bring it, and the item stands in ``signoff/pending``.
      - The common-node excursion is held to 50 mV at ss, 0 °C by edge rate
        and node capacitance. The model takes each cell's glitch charge.
      - The ``skew`` bench prints ``cn_excursion_mv`` at every corner. The
-       model's agreement goal comes with the model (pending).
+       ``model`` bench takes each segment's held-back charge and its return
+       time from the steps of the whole DAC, and the goal
+       ``model_hd2_se_error_db`` holds its single-ended HD2 within 3 dB of
+       the transistors' (``doc/model.rst``).
    * - R9
      - A Miller amplifier loaded with the whole 55 pF gate line and the
        replica's loop gain of 3 needs a compensation capacitor near 60 pF.
@@ -109,8 +114,8 @@ bring it, and the item stands in ``signoff/pending``.
      - The circuit fault that moves the model's current errors is one MSB
        cell built from 15 units instead of 16.
      - Its ``[[fault]]`` entry in ``signoff/kedrin.toml``, caught by
-       ``dnl_yield``. The recorded model run on the faulted copy comes with
-       the model (pending).
+       ``dnl_yield``. ``make model-fault`` runs the ``model`` bench on the
+       faulted copy beside the clean one (``doc/model.rst``).
 
 The reviewers found these sound: the segment weights and currents, bin 7 of
 128 for 10.9375 MHz, R_set of about 4.8 kΩ at 0.30 V, the input range of the
@@ -227,4 +232,33 @@ the plan and F1 to F6 in the circuits and benches.
        leave (``.ic``) and guess the clock driver and bias (``.nodeset``).
        The latch post script fails a run that needed stepping.
      - Every run of ``skew`` and ``latch`` (``doc/failures/latch_operating_point.rst``).
+
+Planted faults
+--------------
+
+Each planted fault is a slip that a designer could make, kept as a patch in
+``tests/faults/`` that sign-off applies to a copy of the project. Every one
+must make its row fail, or the sign-off run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``fault_msb_fifteen_units``
+     - One MSB cell of ``kd_array`` built from 15 units instead of 16 (R10)
+     - ``dnl_yield``, 100 samples at ss_hot. ``make model-fault`` shows the
+       model's figures move on the same copy.
+   * - ``fault_latch_extra_inverter``
+     - The complement taken through an extra inverter, in ``kd_lds.sp`` and
+       in the layout script, as in the older latch (R12)
+     - ``skew``, on the redrawn and extracted slice
+   * - ``fault_latch_node_wire``
+     - One complement latch-node wire of the slice drawn longer than its true
+       twin (R11)
+     - ``skew`` of ``signoff/kd_msb_slice.toml``
+   * - ``fault_decoder_off_by_one``
+     - The middle thermometer of ``rtl/kd_decoder.sv`` one code off
+     - ``decoder_bench``
 
