@@ -1,0 +1,761 @@
+Kedrin datasheet
+================
+
+Kedrin is a 10-bit, 200 MS/s current-steering DAC on IHP SG13G2 at 1.2 V. It
+is built for the transmit path of an ultrasound imaging chip, where harmonic
+imaging listens at twice the transmit frequency, so the second harmonic is the
+figure that matters most. Kedrin steers 2 mA full scale between two outputs.
+Each output is loaded with 100 Ω to ground in parallel with 2 pF and swings
+from 0 to 0.2 V.
+
+The switch drivers use the skewless latch of D. Mercer and L. Singer, "12-b
+125 MSPS CMOS D/A Designed For Spectral Performance" (section "Latch and
+Switch Driver"). True and complement data are formed by inverters before the
+latch, both are written into a weak cross-coupled latch on one clock edge, and
+two identical buffers drive the PMOS switch gates. No switch gate waits on an
+extra inversion, which keeps the second harmonic made by timing skew low.
+Kedrin writes the latch through CMOS transmission gates, where the paper uses
+NMOS pass gates (see `Changes from the published latch and driver`_).
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    code[9:0] ──► kd_decoder (SystemVerilog, d_cosim) ──► t[24:0] ──► 25 × kd_lds ──► switch pairs ──► IOUTA, IOUTB
+    CLK ─────────► kd_clkdrv ──► CK, CKB to every kd_lds                                   ▲
+    VREF ────────► kd_refamp ──► replica gate ──R_f──► VBP ──┐                             │
+                   kd_casbias (fed from VBP) ────────► VBC ──┴──► kd_array (25 cascoded PMOS sources)
+
+The array has seven unary MSB cells of 128 LSB, fifteen unary middle cells of
+8 LSB and three binary cells of 4, 2 and 1 LSB. Each cell has its own latch
+and switch driver (``kd_lds``) and a switch pair scaled to its current. A
+two-stage Miller amplifier (``kd_refamp``) holds a 32-LSB replica at VREF
+across an rppd set resistor, and the array's gate line hangs behind a 10 kΩ
+rppd filter resistor (R_f). The cascode bias generator (``kd_casbias``) is fed
+from the source gate line VBP. The clock driver (``kd_clkdrv``) makes
+non-overlapping CK and CKB and drives three branches, one each for the MSB
+slice, the middle cells and the binary cells.
+
+The analog macro is ``kd_dac`` (``cells/kd_dac.sp``). The decoder
+``kd_decoder`` (``rtl/kd_decoder.sv``) is a separate standard-cell block that
+you place beside it.
+
+Ports
+-----
+
+.. list-table:: ``kd_dac``
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vdda``, ``vssa``
+     - supply
+     - Analog supply and ground of the array, bias and switches
+   * - ``vddd``, ``vssd``
+     - supply
+     - Supply and ground of the clock driver and the latch drivers
+   * - ``clk``
+     - input
+     - Sample clock, 200 MHz, rail to rail at ``vddd``
+   * - ``t0`` to ``t6``
+     - input
+     - MSB thermometer code, 128 LSB a cell
+   * - ``t7`` to ``t21``
+     - input
+     - Middle thermometer code, 8 LSB a cell
+   * - ``t22``, ``t23``, ``t24``
+     - input
+     - Binary cells of 4, 2 and 1 LSB
+   * - ``vref``
+     - input
+     - Reference voltage, 0.3 V, taken at the gate of the reference amplifier
+   * - ``iouta``
+     - output
+     - Sum of the currents of every cell whose ``t`` input is high
+   * - ``ioutb``
+     - output
+     - Sum of the currents of every cell whose ``t`` input is low
+
+.. list-table:: ``kd_decoder``
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - The same 200 MHz clock as ``kd_dac``
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, active low. It clears every output, which steers
+       the whole current to ``ioutb``.
+   * - ``code[9:0]``
+     - input
+     - Binary code, 0 to 1023. IOUTA carries the code times 1 LSB and IOUTB
+       the rest of the full scale.
+   * - ``t[24:0]``
+     - output
+     - To ``t0`` to ``t24`` of ``kd_dac``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Range
+     - Note
+   * - ``vdda``, ``vddd``
+     - 1.08 to 1.32 V, 1.2 V nominal
+     - Every bench ties the two supplies to the same value.
+   * - Junction temperature
+     - 0 to 85 °C
+     -
+   * - Process
+     - tt, ss, ff, with the rppd and MIM corners
+     - sf and fs were run at the crossings only (``doc/crossings.rst``).
+   * - Clock
+     - 200 MHz, 50 % duty cycle
+     - The benches drive ``clk`` through 50 Ω with 50 ps edges. Other duty
+       cycles were not simulated.
+   * - VREF
+     - 0.3 V
+     - The benches apply it through 1 kΩ, the output resistance of the
+       bandgap.
+   * - Load on each output
+     - 100 Ω to ground in parallel with 2 pF
+     - ``kd_dac`` adds about 150 fF of estimated bus wiring to each output.
+   * - Output voltage
+     - 0 to 0.22 V
+     - 0.2 V at 2 mA. The low-rppd corners give up to 2.23 mA.
+
+Using Kedrin
+------------
+
+The figures in this section come from the CI run of commit ``208bc49``
+(see `Performance`_) unless another run is named.
+
+Clocking and data timing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both registers of the decoder are clocked on the rising edge of ``clk``. A
+code taken on rising edge *N* reaches the thermometer outputs on edge
+*N* + 1. Each ``kd_lds`` has a master latch that is open while CK is high and
+closes on the falling edge. The slave transmission gates then open on CKB, and
+the switches move, 1.5 periods after edge *N*. In the ``sine`` bench the codes
+change half a period before the rising edge that takes them, so code *j*
+reaches the switches after the falling edge at *j* + 2 periods, two clock
+cycles after it was applied. The switch gates cross 0.57 to 1.36 ns after
+that falling edge (``clk_to_gate_ps`` of the ``skew`` bench, table below).
+
+The decoder's outputs must be settled at the masters 1 ns before the falling
+edge, so they must arrive within 1.5 ns of the rising edge. This is the output
+constraint of the decoder's flow (``doc/flow.rst``). Registering the decoder
+on the falling edge, which also closes the masters, was rejected in the design
+review (``doc/design_review.rst``, R1), because it leaves no hold margin at ff,
+0 °C. In the ``sine`` runs the decoder is modelled with a 0.5 ns
+clock-to-output delay and ``sg13g2_buf_2`` drivers. The smallest setup and hold
+times at the masters are then 2.115 ns and 2.605 ns over the four corners.
+
+Reference
+~~~~~~~~~
+
+The full scale is set by VREF and the rppd set resistor. The amplifier holds
+the 32-LSB replica at 62.5 µA with VREF at 0.3 V, and the array copies it.
+The full scale therefore follows VREF in proportion, and it follows the rppd
+corner. It is 2.0039 mA at tt and moves from 1.83 mA (high rppd) to 2.23 mA
+(low rppd) at the other sign-off corners. The reference loop keeps 75.8 to
+77.9° of phase margin with a crossover of 3.7 to 10.2 MHz.
+
+Loads
+~~~~~
+
+Terminate each output with 100 Ω to ground and keep the capacitance near
+2 pF. The highest output voltage simulated is 0.222 V, at the crossing
+ff_hot_low of ``make crossings`` (``doc/crossings.rst``), where the MSB switch
+kept 120 mV of saturation margin. Higher output voltages were not simulated.
+Use the two outputs differentially. The second harmonic of the difference is
+−108.5 dBc at tt, against −62.6 dBc for IOUTA alone.
+
+Start-up
+~~~~~~~~
+
+After a 1 µs supply ramp, the full-scale current settles within 1 % in 2.6 to
+3.2 µs. During the ramp the output current overshoots. With full scale into
+IOUTA it peaks at 4.28 mA (tt), 4.10 mA (ss_hot), 5.57 mA (ss_cold) and
+3.85 mA (ff_cold), between 1.0 and 1.3 µs after the ramp starts. Size the
+``vdda`` supply for at least the ss_cold peak, about 2.5 times the settled
+current. The peaks were read from ``startup.dat`` of each corner.
+
+Performance
+-----------
+
+The transistor figures come from the CI run of commit ``208bc49`` (``.ci/run``
+in a fresh clone). The circuits have not changed since that commit. The
+``sine`` and ``skew`` runs simulate the whole DAC with the MSB slice extracted
+from its layout (capacitance only), and their ``cells.spice`` holds the flat
+extracted ``kd_msb_slice``. The ``latch``, ``linearity``, ``stability`` and
+``startup`` runs simulate schematics. The sign-off report of that run labels
+every row "met on the schematic", so the table below names the netlist of each
+row instead.
+
+The other figures come from these runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - Command and commit
+   * - CI
+     - The CI run of commit ``208bc49`` (``.ci/run`` in a fresh clone)
+   * - Model
+     - ``signoff sim signoff/kedrin.toml model --corner tt --out
+       /tmp/ds-model -j 1`` on commit ``4745f46``, at tt with the slice
+       extracted. This is the model's first cut, and its figures will be
+       restated from the final CI run.
+   * - Decoder
+     - ``signoff sim signoff/kedrin.toml decoder --corner tt --out
+       /tmp/ds-decoder -j 1`` on commit ``4745f46``, in Icarus
+   * - Flow
+     - ``signoff sim signoff/kedrin.toml flow --corner tt`` on commit
+       ``e3e7308``, the stock OpenROAD flow timed at its slow and fast corners
+       with a 5 % derate (``doc/flow.rst``)
+
+Every row of ``signoff/kedrin.limits.toml`` is listed, at each corner where it
+runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 14 14 10 8 10 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Kind
+     - Source
+     - Run
+   * - ``sfdr``, differential, 10.9375 MHz (dBc)
+     - ≥ 55
+     - 71.26
+     - 68.27
+     - 68.82
+     - 70.70
+     - binding
+     - extracted slice
+     - CI
+   * - ``skew``, switch gates (ps)
+     - ≤ 5
+     - 1.10
+     - 2.83
+     - 0.47
+     - 1.73
+     - binding
+     - extracted slice
+     - CI
+   * - ``latch_writes``, failed writes in each of 200 samples
+     - 0
+     -
+     - 0 in every sample. Smallest rising-node margin 321.1 mV (sample 79).
+     - 0 in every sample. Smallest rising-node margin 299.8 mV (sample 79).
+     -
+     - binding
+     - schematic
+     - CI
+   * - ``dnl_yield``, share of 100 samples with DNL ≤ 0.5 LSB
+     - ≥ 0.95
+     -
+     - 1.00. Worst DNL 0.4528 LSB (sample 59).
+     -
+     -
+     - binding
+     - schematic
+     - CI
+   * - ``inl_yield``, share of 100 samples with INL ≤ 1 LSB
+     - ≥ 0.95
+     -
+     - 1.00. Worst INL 0.4163 LSB (sample 28).
+     -
+     -
+     - binding
+     - schematic
+     - CI
+   * - ``power``, decoder excluded (mW)
+     - ≤ 7
+     - 4.3681
+     -
+     -
+     -
+     - binding
+     - extracted slice
+     - CI
+   * - ``full_scale`` (mA)
+     - 1.96 to 2.04
+     - 2.0039
+     -
+     -
+     -
+     - binding
+     - extracted slice
+     - CI
+   * - ``sndr`` (dB)
+     - ≥ 50
+     - 62.51
+     - 59.63
+     - 59.91
+     - 62.29
+     - binding
+     - extracted slice
+     - CI
+   * - ``stability``, phase margin (°)
+     - ≥ 60
+     - 76.98
+     - 77.31
+     - 77.92
+     - 75.78
+     - binding
+     - schematic
+     - CI
+   * - ``startup``, settling after the ramp (µs)
+     - ≤ 5
+     - 2.947
+     - 2.633
+     - 2.984
+     - 3.185
+     - binding
+     - schematic
+     - CI
+   * - ``hd2_diff`` (dBc)
+     - ≤ −65
+     - −108.52
+     -
+     -
+     -
+     - stretch
+     - extracted slice
+     - CI
+   * - ``sfdr_20tone`` (dB)
+     - ≥ 60
+     - 62.14
+     -
+     -
+     -
+     - stretch
+     - model, first cut
+     - Model
+   * - ``hd2_se_transistors``, IOUTA alone (dBc)
+     - none
+     - −62.60
+     -
+     -
+     -
+     - stretch
+     - extracted slice
+     - CI
+   * - ``hd2_se_model``, IOUTA alone (dBc)
+     - none
+     - −60.30
+     -
+     -
+     -
+     - stretch
+     - model, first cut
+     - Model
+   * - ``model_hd2_se_error_db``, goal (dB)
+     - ≤ 3
+     - 2.30
+     -
+     -
+     -
+     - goal
+     - model against extracted slice
+     - Model, CI
+   * - ``decoder_bench``, mismatches
+     - 0
+     - 0
+     -
+     -
+     -
+     - binding
+     - Icarus
+     - Decoder
+   * - ``decoder_reset``, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     -
+     - binding
+     - Icarus
+     - Decoder
+   * - ``decoder_setup_slack`` (ns)
+     - ≥ 0
+     - 0.6392
+     -
+     -
+     -
+     - binding
+     - stock flow
+     - Flow
+   * - ``decoder_hold_slack`` (ns)
+     - ≥ 0
+     - 0.1138
+     -
+     -
+     -
+     - binding
+     - stock flow
+     - Flow
+   * - ``decoder_route``, routing violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - binding
+     - stock flow
+     - Flow
+
+The decoder rows run at no analog corner, and the limits file places them
+at tt. The flow's setup slack is from its slow corner and its hold slack
+from its fast corner. The rising-node margin of the latch is the voltage of
+the rising latch node above the crossing level when the falling node reaches
+10 % of the supply (``kedrin/post/latch.py``). The worst DNL and INL were read
+from the samples' ``cells_on.dat`` and ``cells_off.dat`` by
+``doc/plots/datasheet_plots.py``.
+
+The same CI run prints the figures below, which no row judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, netlist
+   * - Full scale (mA)
+     - 2.0039
+     - 2.1986
+     - 2.2305
+     - 1.8300
+     - ``sine``, extracted slice
+   * - Power (mW)
+     - 4.3681
+     - 3.9229
+     - 3.9449
+     - 4.8824
+     - ``sine``, extracted slice
+   * - HD2, differential (dBc)
+     - −108.52
+     - −109.31
+     - −123.93
+     - −110.48
+     - ``sine``, extracted slice
+   * - HD2, IOUTA alone (dBc)
+     - −62.60
+     - −63.23
+     - −63.21
+     - −62.06
+     - ``sine``, extracted slice
+   * - SFDR of the ideal codes (dBc)
+     - 71.04
+     - 71.04
+     - 71.04
+     - 71.04
+     - ``sine``
+   * - Setup and hold at the masters (ns)
+     - 2.191, 2.773
+     - 2.340, 2.605
+     - 2.333, 2.613
+     - 2.115, 2.859
+     - ``sine``, extracted slice
+   * - Smallest source or cascode V_DS less V_DSAT (mV)
+     - 46.4
+     - 28.4
+     - 25.9
+     - 58.7
+     - ``sine``, extracted slice
+   * - Common-node rise during a crossing (mV)
+     - 76.8
+     - 77.1
+     - 73.3
+     - 80.4
+     - ``skew``, extracted slice
+   * - Falling clock edge to switch-gate crossing (ps)
+     - 844.7
+     - 1356.6
+     - 1353.0
+     - 569.8
+     - ``skew``, extracted slice
+   * - Reference loop crossover (MHz), gain margin (dB)
+     - 6.550, 14.02
+     - 3.671, 18.20
+     - 5.299, 16.19
+     - 10.184, 9.67
+     - ``stability``, schematic
+   * - Start-up peak of IOUTA (mA)
+     - 4.28
+     - 4.10
+     - 5.57
+     - 3.85
+     - ``startup``, schematic
+
+Main curves
+-----------
+
+.. image:: plots/spectrum_tt.png
+
+The output spectrum of the 128-sample full-scale sine at tt, differential and
+IOUTA alone, against the spectrum of the ideal codes. The differential SFDR
+of 71.26 dBc is close to the 71.04 dBc of the ideal codes, which quantization
+sets (CI run, extracted slice).
+
+.. image:: plots/corners.png
+
+Differential SFDR and switch-gate skew at the four sign-off corners, against
+their limits (CI run, extracted slice).
+
+.. image:: plots/linearity_ss_hot.png
+
+Untrimmed DNL and INL of the 100 mismatch samples at ss_hot, with the range of
+all samples shaded and the worst sample drawn (CI run, schematic).
+
+.. image:: plots/loop_gain.png
+
+Loop gain of the reference loop at every corner, broken at the replica by
+Tian's method, with the phase margin marked at unity gain (CI run,
+schematic).
+
+.. image:: plots/startup.png
+
+Full-scale current into IOUTA after a 1 µs supply ramp, and its error to the
+final value with the 1 % band shaded. The overshoot in the left panel is the
+start-up peak given above (CI run, schematic).
+
+.. image:: plots/kd_msb_slice_layout.png
+
+The MSB slice as drawn by ``layout/kd_msb_slice.py`` (``make layout``),
+254.8 by 50.8 µm, with seven latch and switch cells side by side. In the CI
+run of commit ``208bc49`` its own configuration passed DRC, LVS and
+extraction and ended in SIGNOFF PASS (``doc/layout.rst``).
+
+Changes from the published latch and driver
+-------------------------------------------
+
+Kedrin keeps the structure of the published cell, which forms true and
+complement before the latch, writes both on one edge into a weak latch, and
+drives the switches through two identical buffers. The table lists what was
+changed or added, and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Change
+     - Reason
+     - Record
+   * - CMOS transmission gates in place of single NMOS pass gates, opened by
+       a local slave clock pair (PMOS halves on ``ckbn``, NMOS halves on
+       ``ckbd``)
+     - At 1.2 V the rising latch node crawled up through the NMOS gate as a
+       source follower and crossed mid-supply 35 ps (tt) to 58 ps (ss_hot)
+       after the falling node. The skew changed sign with the corner (7.3 ps
+       at ss_hot with the rising gate late, 6.0 ps at ff_cold with it early).
+       No sizing of eight devices brought six corners under 3 ps.
+     - ``doc/failures/lds_skew_corners.rst``, design review F2
+   * - Weak latch with an NMOS keeper as strong as its PMOS keeper
+     - Both latch nodes then fight the same keeper.
+     - ``doc/failures/lds_skew_corners.rst``
+   * - Four plain inverter stages a side, P/N = 2, tapering by about 3 to a
+       final stage of 50.4/22 µm. No stage has a special threshold.
+     - A first stage with a long NMOS to place its threshold changed with
+       temperature unlike the later stages. Equal P/N ratios make the rise
+       and fall differences of neighbouring stages cancel in pairs. The final
+       PMOS width centres the rise-to-fall skew between the sf and fs
+       crossings.
+     - ``doc/failures/lds_buffer_threshold.rst``, ``doc/crossings.rst``
+   * - Write path and first two stages widened by 1.5, and strong true and
+       complement inverters (4.5/1.5 µm)
+     - Wiring on the latch nodes then takes a smaller share of their load.
+     - ``doc/failures/lds_skew_corners.rst``
+   * - 0.6 pF MIM capacitor from the MSB switch's common node to ``vdda``
+     - Both switches are almost off while the gates cross at mid-supply, and
+       the common node rose by 237 mV in the first skew run.
+     - ``doc/failures/common_node_excursion.rst``
+   * - Middle and binary switches scaled from the MSB switch to their own
+       currents, with the MIM capacitor scaled alike, dummy gate loads on
+       ``vdda`` and a small feedthrough trim device to the opposite output
+     - Dummies on the common node made it rise 280 to 430 mV, and the 1 LSB
+       cell stepped 0.87 to 1.18 ns late. A one-finger switch couples more gate
+       charge into its output than the 14-finger MSB switch.
+     - ``doc/failures/segment_timing.rst``
+   * - Mirrored layout of the true and complement halves, weak latch next to
+       the axis
+     - The first drawing put 5.5 fF of wiring on each latch node and gave
+       16.0 ps of skew at tt, extracted. The two paths now differ by 0.12 fF
+       on the latch nodes.
+     - ``doc/layout.rst``, ``doc/failures/slice_latch_node_load.rst``
+
+Kedrin does not use NMOS-only pass gates, so its sign-off does not show
+whether they still write the latch at 1.08 V. The notes in ``doc/failures/``
+record no latch-bench run of an NMOS-only latch at 1.08 V over 200 samples.
+What they record of the NMOS-only cell is its skew (above), a rising latch
+node that reached 0.47 V within 40 ps and then crept towards 0.8 V at tt
+(``lds_buffer_threshold.rst``), and 16.0 ps of skew at tt with the first
+drawing of the slice extracted (``slice_latch_node_load.rst``). The note on
+the latch bench's source (``latch_bench_real_source.rst``) was written when
+the cell wrote through NMOS pass gates of 1.6 by 0.4 µm (commit ``54508da``).
+It records a rising-node margin of 181 mV in its runs at ss_cold, sample 1,
+and no count of failed writes. The README at commit ``680a46b``
+records the sign-off run of commit ``edcb901`` with those NMOS gates. It gave
+no failed write in 200 samples at ss_hot or at ss_cold, but its latch bench
+fed the switch from an ideal source (design review F4), and its rising-node
+margins were not recorded.
+
+The transmission-gate latch, fed from the array's MSB cell and its bias,
+gave no failed write in any of the 200 samples at ss_cold or at ss_hot in the
+CI run. The smallest rising-node margin over the 200 samples was 299.8 mV at
+ss_cold and 321.1 mV at ss_hot.
+
+The crossings (``doc/crossings.rst``) pair process, supply, temperature and
+rppd in the ways that the sign-off corners leave out. With the final cells
+and the slice extracted, the 52 µm final buffer missed the skew row at sf_cold
+(5.96 ps) and sf_hot (5.39 ps). The rising gate's path has three
+PMOS-driven edges and two NMOS-driven ones, so a fast PMOS against a slow
+NMOS moves it early. With the final PMOS narrowed to 50.4 µm, the seven
+crossings gave 0.99 to 4.77 ps and no failed latch write. That latch run took
+the nominal sample only. The common-node rise was above the plan's 50 mV at
+every crossing (74.3 to 98.2 mV in the first crossing run).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run. The SNDR rows of the transistor runs therefore count
+quantization and distortion only. The noise figure is an estimate from a
+``.noise`` run of the bias chain and array at mid-scale (code 512). It gives
+248.5 nA rms of output noise current from 1 kHz to 100 MHz at tt (Model run,
+estimate). The model adds this noise to its spectra, so its SNDR and 20-tone
+SFDR include it.
+
+Model
+-----
+
+The model takes its parameters from block simulations at tt (cell currents,
+output admittance over code and voltage, noise and the step timing of one
+cell of each segment in the whole DAC) and computes the output currents in
+numpy and scipy. It is described in ``doc/model.rst``. Its first cut, from the Model run with the slice extracted, gives the figures
+below. They will be restated from the final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Model
+     - Transistors (CI)
+     - Limit
+   * - HD2, IOUTA alone (dBc)
+     - −60.30
+     - −62.60
+     - error ≤ 3 dB (goal)
+   * - SFDR, differential (dBc)
+     - 70.80
+     - 71.26
+     - none
+   * - HD2, differential (dBc)
+     - −87.79
+     - −108.52
+     - ≤ −65 (stretch, transistors)
+   * - SNDR (dB)
+     - 62.25
+     - 62.51
+     - none
+   * - SFDR of 20 tones (dB)
+     - 62.14
+     - not simulated
+     - ≥ 60 (stretch)
+
+The model's single-ended HD2 is 2.30 dB above the transistors'. Note that the
+``sine`` deck solves at reltol 1e-3, and in an earlier scratch comparison the
+single-ended HD2 moved by 2 dB between reltol 1e-3 and 1e-4
+(``doc/failures/sine_cpu_time.rst``). No single-ended HD2 of the present
+circuit at reltol 1e-4 is recorded.
+
+Decoder and its flow
+--------------------
+
+The decoder registers the code, decodes it, and registers the 25 outputs.
+Output ``t[i]`` for *i* = 0 to 6 is high when ``code[9:7]`` exceeds *i*.
+Output ``t[7 + i]`` for *i* = 0 to 14 is high when ``code[6:3]`` exceeds *i*.
+``t[22]``, ``t[23]`` and ``t[24]`` are ``code[2]``, ``code[1]`` and
+``code[0]``. In the DAC's benches it runs as Verilator code inside ngspice
+(``d_cosim``).
+
+Its self-checking Icarus bench made 21,155 checks against a reference model
+and found no mismatch. The reset bench made 913 checks, 13 of them under
+reset, and found no unknown bit (Decoder run). The planted fault
+``fault_decoder_off_by_one`` (middle thermometer off by one code) is meant to
+be caught by the first bench (its ``[[fault]]`` entry expects
+``decoder_bench`` to fail), and no run of it is recorded here.
+
+The stock OpenROAD flow of the kit takes the decoder from RTL to a routed
+layout at 200 MHz and times it at its slow (1.08 V, 125 °C) and fast (1.32 V,
+−40 °C) Liberty corners with a 5 % derate. It gives 0.6392 ns of setup slack
+(slow) and 0.1138 ns of hold slack (fast), with no detailed-routing violation.
+The routed decoder holds 121 cells in 2436.7 µm² on a die 116.6 µm square
+(Flow run, ``doc/flow.rst``).
+
+What is not met
+---------------
+
+Each item of ``signoff/pending`` is listed below, with its state in the runs
+named above.
+
+- ``decoder_bench``, ``decoder_reset``: listed as not built. The Icarus
+  benches now exist and gave no mismatch and no unknown output in the
+  Decoder run, but no CI run has run them.
+- ``decoder_setup_slack``, ``decoder_hold_slack``, ``decoder_route``: listed
+  as not through the stock flow. The Flow run meets all three, but no CI run
+  has run the flow.
+- ``model_hd2_se_error_db``: listed as having no model HD2. The first model
+  run gives 2.30 dB against the 3 dB goal, and no CI run has measured it.
+- ``model``: listed as not built. The model bench exists and its figures above
+  are a first cut.
+- ``fault_decoder_off_by_one``: the planted decoder fault needs the decoder
+  bench, and no sign-off run of it is recorded.
+- ``datasheet``: this document.
+- ``segment_timing``: on the extracted slice the middle and binary cells step
+  up to 252.2 ps (1 LSB cell, ss_hot) apart from the MSB cells, against the
+  plan's 10 ps (``steps`` bench, commit ``28d8ba9``).
+- ``saturation_margins``: the sources and cascodes keep as little as 18 mV
+  (``linearity`` bench) and 25.9 mV (``sine`` bench) over V_DSAT at the slow
+  corners, against the plan's 50 mV, though the sine rows hold there with
+  more than 9 dB to spare.
+- ``common_node_excursion``: an MSB cell's common node rises 73.3 to 80.4 mV
+  during a crossing in the CI run, against the plan's 50 mV.
+- ``bench_cpu_time``: one sine run with the slice extracted takes 29 to 59
+  minutes a corner, and CI took 32 minutes on 8 cores (commit ``9260396``)
+  against its 30-minute aim.
+- ``skew_mismatch``: over 30 mismatch samples at tt the extracted slice gives
+  4.22 to 9.96 ps of worst-cell skew, so you should expect 4 to 10 ps in a
+  given part although the nominal row is met.
+
+The following were not run. Only the MSB slice is drawn, so the middle and
+binary cells, the array, the bias and the clock driver are simulated as
+schematics with estimated wiring, and the slice's extraction has no wire
+resistance. The slice's checks ran no antenna rules and no density rules. The
+``sine`` and ``skew`` rows were run without mismatch. The configuration has no
+bench for supply rejection.
