@@ -33,9 +33,12 @@ fed from the source gate line sets the cascode gates.
 The MSB slice is drawn (`layout/kd_msb_slice.py`), clean in the kit's DRC and
 matched in LVS (315 devices), and its extracted netlist (capacitance only,
 1117 fF of wiring) stands in the whole DAC wherever a bench uses the slice.
-Every other block is simulated as its schematic. The figures below come from
-the CI run of commit `9260396` (`.ci/run` in a fresh clone), read from its
-sign-off report.
+Every other block is simulated as its schematic. The transistor figures below
+come from the CI run of commit `208bc49` (`.ci/run` in a fresh clone), read
+from its sign-off report; no circuit has changed since. The model, decoder and
+flow figures come from `signoff sim signoff/kedrin.toml BENCH --corner tt` on
+commit `f69a6e2` (model and decoder) and `e3e7308` (flow). The datasheet,
+`doc/datasheet.rst`, has every row with its run and the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -51,6 +54,14 @@ sign-off report.
 | Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
 | Full scale (mA) | 1.96 to 2.04 at tt | 2.0039 | | | | extracted slice |
 | Power (mW) | ≤ 7 at tt | 4.3681 | | | | extracted slice |
+| HD2 single-ended, model (dBc), no limit | | −60.28 | −60.40 | | −59.81 | model |
+| Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 2.32 | 2.83 | | 2.25 | model, extracted slice |
+| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.14 | | | | model |
+| Decoder bench mismatches | 0 | 0 | | | | Icarus |
+| Unknown decoder outputs after reset | 0 | 0 | | | | Icarus |
+| Decoder setup slack (ns), slow and fast corners, 5 % derate | ≥ 0 | 0.6392 | | | | stock OpenROAD flow |
+| Decoder hold slack (ns) | ≥ 0 | 0.1138 | | | | stock OpenROAD flow |
+| Decoder routing violations | 0 | 0 | | | | stock OpenROAD flow |
 
 The sine spectrum integrates the simulator's points exactly. It used to
 resample the output at 64 points a sample, which aliased the 100 ps switching
@@ -73,12 +84,25 @@ floorplan and extracted figures are in `doc/layout.rst`.
 
 ![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
 
-That CI run took 32 minutes on 8 cores, against the 30-minute aim. The
-slice's own configuration ended in SIGNOFF PASS, with its planted layout fault
-caught. The whole DAC ended in SIGNOFF OPEN: every row that is built is met,
-both planted circuit faults are caught, and what stays open is the decoder's
-bench and flow and the model's goal, which are not built yet
-(`signoff/pending`).
+The model (`kedrin/model/`, `doc/model.rst`) sums every cell's current with
+its own error, its on and off delays, its true-to-complement skew and the
+charge its common node holds back and returns, subtracts what the output
+admittance draws at each code and voltage, and adds the `.noise` density of
+bias and array, which is an estimate for a clocked circuit. It takes every
+parameter from block simulations at the corner it runs. The single-ended HD2
+is wholly common-mode: the on switches add output capacitance that grows with
+code and output voltage, so each transition moves a charge that follows
+x(1−x). The model reads that HD2 about 2.3 to 2.8 dB stronger than the
+transistors, partly because its admittance block uses schematic switches
+while the transistors' slice is extracted (−61.17 dBc with the schematic
+slice at tt).
+
+That CI run of `208bc49` took 32 minutes on 8 cores, against the 30-minute
+aim. The slice's own configuration ended in SIGNOFF PASS, with its planted
+layout fault caught. What stays open in `signoff/pending` are figures of the
+plan, not rows of the specification: segment timing, saturation margins and
+common-node excursion at the slow corners, CPU time, and skew under mismatch,
+each with its note in `doc/failures/`.
 
 ## Running it
 
@@ -92,6 +116,8 @@ itself.
 | Verilator | Builds the decoder's cosimulation library through ngspice's `vlnggen` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Device models and standard cells |
 | Python 3.11, GNU make, g++ | Measurements, plots, build |
+| Icarus Verilog | The decoder's self-checking and reset testbenches |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | The decoder's pass through the stock flow |
 
 Two commands do all the set-up on a fresh machine:
 
@@ -107,6 +133,10 @@ take too long or prove a point once:
 make layout       # draws the MSB slice into build/layout/kd_msb_slice.gds and redraws its picture
 make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
 make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
+make flow         # the decoder through the stock OpenROAD flow into build/flow (doc/flow.rst)
+make plots RUN=build/signoff/kedrin/spec   # redraws the datasheet's plots from a sign-off run
+make model-records   # the model's 1000-sample linearity and SFDR against tone frequency (doc/model.rst)
+make model-fault     # the model bench on a copy with one MSB cell of 15 units (doc/model.rst)
 ```
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
@@ -118,11 +148,12 @@ Items that are not met or not built yet are listed with their reasons in
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, the top level `kd_dac` among them |
-| `benches/` | ngspice decks of the `sine`, `skew`, `latch`, `steps`, `stability` and `startup` benches |
+| `benches/` | ngspice decks of the `sine`, `skew`, `latch`, `steps`, `stability` and `startup` benches, and the decoder's Icarus testbenches in `benches/decoder/` |
+| `flow/` | The decoder's configuration, constraints and script for the stock OpenROAD flow |
 | `layout/` | The klayout.db script that draws the MSB slice, and the one that pictures it |
 | `crossings/` | The corners of the crossing runs, outside CI |
 | `rtl/` | The decoder and its cosimulation wrapper |
-| `kedrin/` | Measurements, bench post-processing and the `linearity` command bench |
+| `kedrin/` | Measurements, bench post-processing, the `linearity` and `decoder` command benches, and the model with its `model` bench (`kedrin/model/`) |
 | `signoff/` | The sign-off configurations of the whole DAC and of the drawn slice, the locked limits and the pending list |
 | `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and the R4 bias in `tests/patches/` |
-| `doc/` | The design review table, the slice layout, the crossings, and the notes on design failures |
+| `doc/` | The datasheet, the model, the decoder's flow, the design review table, the slice layout, the crossings, the notes on design failures, and the plots with their generator |
