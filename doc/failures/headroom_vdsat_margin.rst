@@ -26,6 +26,125 @@ The margins were not recovered in the corner work that followed. With the
 current cells the linearity bench reads 24 to 33 mV at the MSB sources and
 cascodes at ss_hot (seeds 1 to 3) and 18 to 27 mV at the sources at
 ss_cold, and the crossing ss_hot_highres (1.8 mA) reads 29 mV at the
-sources. The alternative, sine figures at both slow corners with the slice
-extracted and 3 dB to spare on every row, is not shown yet, because no sine
-run of the current circuits has finished. This stays open.
+sources.
+
+Attempts on the present cells
+-----------------------------
+
+The widened replica and cascodes above are the first attempt. Five more
+changes were run on copies of commit ``539a97f`` with the cells patched, and
+none of them is in the repository. Every figure in the first table comes from
+``signoff sim signoff/kedrin.toml linearity --corner ss_hot,ss_cold --samples
+0 -j 2``, which runs the schematics. ``xpa`` is the triode source replica in
+``kd_casbias`` (8.5 um on the commit), and the margins are those of the MSB
+cells in millivolts. The middle cells read within 1 mV of them in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_hot source
+     - ss_hot cascode
+     - ss_cold source
+     - ss_cold cascode
+   * - None (commit ``539a97f``)
+     - 32.3
+     - 28.4
+     - 25.9
+     - 80.8
+   * - A: MSB switch 210 um (21 fingers), middle switch 13.1 um
+     - 33.6
+     - 64.8
+     - 26.8
+     - 112.4
+   * - A with ``xpa`` 7 um
+     - 59.9
+     - 38.3
+     - 49.4
+     - 89.7
+   * - B: every source unit 40 x 1.6 um in place of 28 x 2.3 um (same area),
+       replicas and binary sources scaled alike, ``xpa`` 12.2 x 1.6 um
+     - -10.8
+     - 109.2
+     - -7.9
+     - 148.7
+   * - C: every cascode 1.5 times wider (384 um an MSB cell), cascode
+       replica ``xpc`` 24 um
+     - 50.6
+     - 19.1
+     - 41.1
+     - 74.0
+   * - D: MSB switch 280 um (28 fingers), middle switch 17.5 um, ``xpa``
+       6.8 um
+     - 64.8
+     - 56.7
+     - 53.5
+     - 105.7
+   * - E: D with the cascodes of C, ``xpa`` 7.2 um
+     - 75.4
+     - 55.4
+     - 62.1
+     - 105.7
+
+The same bench at tt and ff_cold gives 46.5 and 58.8 mV at the sources on
+the commit, so the source misses 50 mV at tt as well. D gives 76.0 and
+87.3 mV there, and E gives 83.9 and 93.4 mV, with every cascode above 230 mV.
+DNL and INL stay at 0.031 to 0.044 LSB in every row and at every corner
+(B lowers them to 0.027 LSB), and full scale moves by less than 0.5 %
+(2.198 mA at ss_hot on the commit, 2.208 mA with E).
+
+With mismatch, ``--samples 3`` reads 24.4 to 33.4 mV (source) and 24.1 to
+34.7 mV (cascode) at ss_hot on the commit, and 17.6 to 27.0 mV at the ss_cold
+sources. D reads 56.1 to 66.2 and 52.5 to 64.0 mV at ss_hot, but 44.3 to
+54.9 mV at the ss_cold sources. E with ``--samples 30`` reads 67.0 to 80.5 mV
+(source) and 47.5 to 62.6 mV (cascode, sigma 4.0 mV) at ss_hot, and 53.1 to
+67.4 mV at the ss_cold sources, with a DNL and INL yield of 1 at both corners.
+
+The wider switch costs speed at the switch gates. The skew bench on the
+schematic (``signoff sim signoff/kedrin.toml skew --corner
+tt,ss_hot,ss_cold,ff_cold --schematic -j 2``) gives the following for E,
+against the commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit ``539a97f``
+     - E
+   * - ``skew_ps`` (tt, ss_hot, ss_cold, ff_cold)
+     - 0.43, 4.79, 3.00, 1.18
+     - 0.76, 4.60, 3.67, 2.59
+   * - ``cn_excursion_mv`` (same corners)
+     - 80.9, 80.3, 75.9, 85.5
+     - 90.0, 91.6, 86.1, 96.7
+   * - ``clk_to_gate_ps`` at ss_hot
+     - 1315
+     - 1347
+
+The switch's own margin falls from 203 to 179 mV at ss_hot, far above what it
+needs.
+
+Analysis
+--------
+
+The source and cascode share the voltage between ``vdda`` and the switch
+common node, and the switch's gate-source voltage at full current sets that
+node. The replica only divides the room between the two, as the ``xpa`` rows
+show, so the sum of both margins is the figure to raise. At ss_hot it is
+61 mV on the commit and must be about 110 mV, because the source loses 11 to
+13 mV from 85 C to 0 C in A, D and E. Wider cascodes add 9 mV. Shorter, wider sources lower
+their saturation voltage, but the triode replica then no longer tracks them.
+By square law their overdrive also falls from 0.20 to about 0.14 V, which
+would raise the current mismatch of one LSB by about 40 % at the same area.
+Doubling the switch width adds about 60 mV to the sum and is the only change
+with enough reach. With the cascodes of C it meets 50 mV at all four corners
+in the nominal sample, but in 30 mismatch samples the ss_hot cascode margin
+still goes down to 47.5 mV.
+
+The target is within reach on the schematic with E, at the price of twice the
+switch gate charge. That raises the common-node excursion by 9 to 11 mV and
+delays the switch gates by about 30 ps at the slow corners, where the segment
+timing is already missed. E is not adopted. It needs the MSB slice redrawn
+(switches twice as wide and cascodes 1.5 times wider), the middle cells'
+dummy gate loads rescaled to the new switch, and the extracted skew, steps,
+sine and latch runs at all four corners. This stays open.
