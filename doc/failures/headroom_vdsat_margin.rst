@@ -132,8 +132,9 @@ common node, and the switch's gate-source voltage at full current sets that
 node. The replica only divides the room between the two, as the ``xpa`` rows
 show, so the sum of both margins is the figure to raise. At ss_hot it is
 61 mV on the commit and must be about 110 mV, because the source loses 11 to
-13 mV from 85 C to 0 C in A, D and E. Wider cascodes add 9 mV. Shorter, wider sources lower
-their saturation voltage, but the triode replica then no longer tracks them.
+13 mV from 85 C to 0 C in A, D and E. Wider cascodes add 9 mV. Shorter,
+wider sources lower their saturation voltage, but the triode replica then no
+longer tracks them.
 By square law their overdrive also falls from 0.20 to about 0.14 V, which
 would raise the current mismatch of one LSB by about 40 % at the same area.
 Doubling the switch width adds about 60 mV to the sum and is the only change
@@ -141,8 +142,8 @@ with enough reach. With the cascodes of C it meets 50 mV at all four corners
 in the nominal sample, but in 30 mismatch samples the ss_hot cascode margin
 still goes down to 47.5 mV.
 
-The target is within reach on the schematic with E, at the price of twice the
-switch gate charge. That raises the common-node excursion by 9 to 11 mV and
+The target is within reach in the nominal sample of the schematic with E, at
+the price of twice the switch gate capacitance. That raises the common-node excursion by 9 to 11 mV and
 delays the switch gates by about 30 ps at the slow corners, where the segment
 timing is already missed. E is not adopted. It needs the MSB slice redrawn
 (switches twice as wide and cascodes 1.5 times wider), the middle cells'
