@@ -79,14 +79,14 @@ Analysis
 --------
 
 The rise is the cell current integrated over the time both switches are off,
-divided by the node's capacitance, so only a larger capacitor or a shorter
-off time can lower it. A larger final stage does not shorten the off time.
-It loads the third stage with a taper of 6 in place of 3, and B delayed the
-gates by 23 ps and raised the excursion, which points to slower edges.
-Lowering the crossing does shorten it, but the rise and fall then differ by
-the same amount that the skew row measures. The capacitor works, and 1.2 pF meets 50 mV at ss, 0 C
-(46.9 mV in D) once the final PMOS is re-centred, with every skew figure at
-or below 2.33 ps. The cost is 400 um2 more MIM in every MSB cell (and
+divided by the node's capacitance, so only a larger capacitor or a shorter off
+time can lower it. A larger final stage does not shorten the off time. It
+loads the third stage with a taper of 6 in place of 3, and B delayed the gates
+by 23 ps and raised the excursion, which points to slower edges. Lowering the
+crossing does shorten it, but the rise and fall then differ by the same amount
+that the skew row measures. The capacitor works, and 1.2 pF meets 50 mV at ss,
+0 C (46.9 mV in D) once the final PMOS is re-centred, with every skew figure
+at or below 2.33 ps. The cost is 400 um2 more MIM in every MSB cell (and
 matching capacitors in the middle and binary cells to keep their nodes moving
 alike) and a re-centring of the final buffer that must be repeated whenever
 the gate load changes.

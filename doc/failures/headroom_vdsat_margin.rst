@@ -143,9 +143,10 @@ in the nominal sample, but in 30 mismatch samples the ss_hot cascode margin
 still goes down to 47.5 mV.
 
 The target is within reach in the nominal sample of the schematic with E, at
-the price of twice the switch gate capacitance. That raises the common-node excursion by 9 to 11 mV and
-delays the switch gates by about 30 ps at the slow corners, where the segment
-timing is already missed. E is not adopted. It needs the MSB slice redrawn
-(switches twice as wide and cascodes 1.5 times wider), the middle cells'
-dummy gate loads rescaled to the new switch, and the extracted skew, steps,
-sine and latch runs at all four corners. This stays open.
+the price of twice the switch gate capacitance. That raises the common-node
+excursion by 9 to 11 mV and delays the switch gates by about 30 ps at the slow
+corners, where the segment timing is already missed. E is not adopted. It
+needs the MSB slice redrawn (switches twice as wide and cascodes 1.5 times
+wider), the middle cells' dummy gate loads rescaled to the new switch, and the
+extracted skew, steps, sine and latch runs at all four corners. This stays
+open.
