@@ -216,13 +216,13 @@ The other figures come from these runs:
    * - CI
      - The CI run of commit ``208bc49`` (``.ci/run`` in a fresh clone)
    * - Model
-     - ``signoff sim signoff/kedrin.toml model --corner tt --out
-       /tmp/ds-model -j 1`` on commit ``4745f46``, at tt with the slice
-       extracted. This is the model's first cut, and its figures will be
-       restated from the final CI run.
+     - ``signoff sim signoff/kedrin.toml model --corner tt`` on commit
+       ``f69a6e2``, with the slice extracted in its steps block. The same
+       command at ``ss_hot,ff_cold`` on commit ``539a97f`` (the same model
+       code) gave the agreement at those corners.
    * - Decoder
-     - ``signoff sim signoff/kedrin.toml decoder --corner tt --out
-       /tmp/ds-decoder -j 1`` on commit ``4745f46``, in Icarus
+     - ``signoff sim signoff/kedrin.toml decoder --corner tt`` on commit
+       ``4745f46``, in Icarus
    * - Flow
      - ``signoff sim signoff/kedrin.toml flow --corner tt`` on commit
        ``e3e7308``, the stock OpenROAD flow timed at its slow and fast corners
@@ -350,7 +350,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      -
      - stretch
-     - model, first cut
+     - model
      - Model
    * - ``hd2_se_transistors``, IOUTA alone (dBc)
      - none
@@ -363,19 +363,19 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``hd2_se_model``, IOUTA alone (dBc)
      - none
-     - −60.30
+     - −60.28
+     - −60.40
      -
-     -
-     -
+     - −59.81
      - stretch
-     - model, first cut
+     - model
      - Model
    * - ``model_hd2_se_error_db``, goal (dB)
      - ≤ 3
-     - 2.30
+     - 2.32
+     - 2.83
      -
-     -
-     -
+     - 2.25
      - goal
      - model against extracted slice
      - Model, CI
@@ -653,34 +653,37 @@ SFDR include it.
 Model
 -----
 
-The model takes its parameters from block simulations at tt (cell currents,
-output admittance over code and voltage, noise and the step timing of one
-cell of each segment in the whole DAC) and computes the output currents in
-numpy and scipy. It is described in ``doc/model.rst``. Its first cut, from the Model run with the slice extracted, gives the figures
-below. They will be restated from the final CI run.
+The model (``kedrin/model/``, described in ``doc/model.rst``) takes its
+parameters from block simulations at the corner it runs: every cell's
+current, the output admittance over code and output voltage near DC and at
+the tone's first three harmonics, the ``.noise`` density of bias and array,
+and the steps of one cell of each segment in the whole DAC with the slice
+extracted. It sums the cells' currents with their delays, skew and the
+charge that each common node holds back and returns, subtracts what the
+output admittance draws, and adds the noise estimate.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure
+   * - Figure at tt
      - Model
      - Transistors (CI)
      - Limit
    * - HD2, IOUTA alone (dBc)
-     - −60.30
+     - −60.28
      - −62.60
      - error ≤ 3 dB (goal)
    * - SFDR, differential (dBc)
-     - 70.80
+     - 70.86
      - 71.26
      - none
    * - HD2, differential (dBc)
-     - −87.79
+     - −86.95
      - −108.52
      - ≤ −65 (stretch, transistors)
    * - SNDR (dB)
-     - 62.25
+     - 62.28
      - 62.51
      - none
    * - SFDR of 20 tones (dB)
@@ -688,11 +691,17 @@ below. They will be restated from the final CI run.
      - not simulated
      - ≥ 60 (stretch)
 
-The model's single-ended HD2 is 2.30 dB above the transistors'. Note that the
-``sine`` deck solves at reltol 1e-3, and in an earlier scratch comparison the
-single-ended HD2 moved by 2 dB between reltol 1e-3 and 1e-4
-(``doc/failures/sine_cpu_time.rst``). No single-ended HD2 of the present
-circuit at reltol 1e-4 is recorded.
+The single-ended HD2 is common-mode and cancels in the difference. The on
+switches add output capacitance that grows with code and with output voltage
+(0.53 pF at code 0 and 0 V to 0.93 pF at code 1023 and 0.25 V, at the tone),
+so each transition moves a charge that follows x(1−x). The model reads it
+2.32 dB stronger than the transistors at tt, 2.83 dB at ss_hot (−60.40
+against −63.23 dBc) and 2.25 dB at ff_cold (−59.81 against −62.06 dBc). Part
+of that difference is the slice's layout: the admittance block holds the
+switch gates at one code with schematic switches, and the whole DAC gives
+−61.17 dBc at tt with the schematic slice against −62.60 dBc with the slice
+extracted. The transistors' single-ended HD2 moves by 0.09 dB between reltol
+1e-3 and 1e-4 at tt (``doc/failures/sine_cpu_time.rst``).
 
 Decoder and its flow
 --------------------
@@ -707,9 +716,9 @@ Output ``t[7 + i]`` for *i* = 0 to 14 is high when ``code[6:3]`` exceeds *i*.
 Its self-checking Icarus bench made 21,155 checks against a reference model
 and found no mismatch. The reset bench made 913 checks, 13 of them under
 reset, and found no unknown bit (Decoder run). The planted fault
-``fault_decoder_off_by_one`` (middle thermometer off by one code) is meant to
-be caught by the first bench (its ``[[fault]]`` entry expects
-``decoder_bench`` to fail), and no run of it is recorded here.
+``fault_decoder_off_by_one`` (middle thermometer off by one code) applied to
+a copy made the first bench report 20,615 mismatches (``signoff sim`` of the
+``decoder`` bench on the patched copy of commit ``6a77bbc``).
 
 The stock OpenROAD flow of the kit takes the decoder from RTL to a routed
 layout at 200 MHz and times it at its slow (1.08 V, 125 °C) and fast (1.32 V,
