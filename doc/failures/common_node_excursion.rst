@@ -94,4 +94,7 @@ the gate load changes.
 D is a fix on the schematic and is not adopted. It needs the MSB slice
 redrawn (``layout/kd_msb_slice.py`` with the larger capacitor and the new
 final PMOS), the final PMOS re-centred on the extracted slice, and the skew,
-steps, latch and sine runs at all four corners. This stays open until then.
+steps, latch and sine runs at all four corners. The crossings must be run
+again too, because the final PMOS also centres the sf and fs crossings, and a
+52 um final PMOS once missed the skew row at sf_cold (5.96 ps,
+``doc/crossings.rst``). This stays open until then.
