@@ -113,3 +113,55 @@ RUN_NAME ?=
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots/datasheet_plots.py $(RUN) doc/plots $(if $(RUN_NAME),--source "$(RUN_NAME)")
+
+# Long model records outside CI: the model bench at tt and ss_hot, then linearity over
+# 1000 mismatch samples against the transistor samples at ss_hot, and SFDR against tone
+# frequency. LINEARITY_RUN names a folder of ss_hot_sample_N runs of the linearity bench,
+# and when it is empty the 100 samples are simulated afresh (about 10 minutes on 4 cores).
+# The results are recorded in doc/model.rst.
+MODEL_RECORDS := build/records
+MODEL_RUN := $(MODEL_RECORDS)/model
+LINEARITY_RUN ?=
+LINEARITY_FRESH := $(MODEL_RECORDS)/linearity
+MODEL_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+.PHONY: model-records
+model-records: SHELL := /bin/bash
+model-records: .SHELLFLAGS := -o pipefail -c
+model-records: layout
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim signoff/kedrin.toml model --corner tt,ss_hot -j 2 --out $(MODEL_RUN)
+ifeq ($(LINEARITY_RUN),)
+	signoff sim signoff/kedrin.toml linearity --corner ss_hot --samples 100 -j 4 --out $(LINEARITY_FRESH)
+endif
+	$(PYTHON) -m kedrin.model.records mismatch $(MODEL_RUN)/spec/model/ss_hot/model_parameters.json \
+		--transistors $(or $(LINEARITY_RUN),$(LINEARITY_FRESH)/spec/linearity) \
+		| tee $(MODEL_RECORDS)/mismatch.log
+	$(PYTHON) -m kedrin.model.records frequency $(MODEL_RUN)/spec/model/tt/model_parameters.json \
+		--plot doc/plots/model_sfdr_frequency.png --source "Model bench run of $(MODEL_COMMIT)." \
+		| tee $(MODEL_RECORDS)/frequency.log
+
+# The model bench at tt on a copy under build/ with the fifteen-unit MSB cell planted.
+# The target fails unless a model figure moves past its least move. The clean run is
+# the one of model-records where it has figures, and is simulated again otherwise.
+FAULT_COPY := build/model-fault
+FAULT_PATCH := tests/faults/fault_msb_fifteen_units.patch
+FAULT_LOG := $(FAULT_COPY)/$(MODEL_RUN)/spec/model/tt/command.log
+
+.PHONY: model-fault
+model-fault: SHELL := /bin/bash
+model-fault: .SHELLFLAGS := -o pipefail -c
+model-fault: layout
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)/build
+	rsync -a --exclude /build --exclude /.git ./ $(FAULT_COPY)/
+	cp -r build/layout $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < $(FAULT_PATCH)
+	-cd $(FAULT_COPY) && signoff sim signoff/kedrin.toml model --corner tt -j 1 --out $(MODEL_RUN)
+	@clean=$(MODEL_RUN)/spec/model/tt/command.log; \
+	if ! grep -q "^dnl_lsb = " $$clean 2>/dev/null; then \
+		signoff sim signoff/kedrin.toml model --corner tt -j 1 --out $(MODEL_RECORDS)/model-clean || exit 1; \
+		clean=$(MODEL_RECORDS)/model-clean/spec/model/tt/command.log; \
+	fi; \
+	echo "model-fault: clean run $$clean, faulted run $(FAULT_LOG)"; \
+	$(PYTHON) -m kedrin.model.records fault $$clean $(FAULT_LOG) | tee $(MODEL_RECORDS)/fault.log
