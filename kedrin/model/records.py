@@ -229,19 +229,24 @@ def frequency_record(parameter_path, tones=TONES_MHZ, samples=RECORD_SAMPLES, po
           f"noise drawn with seed {SEED}")
     print(f"frequency: the admittance table stops at {top / 1e6:.1f} MHz, and above it the "
           f"model holds the table's last values")
-    print(f"{'tone MHz':>9s} {'bin':>4s} {'sfdr_dbc':>9s} {'sndr_db':>8s} {'hd2_se_dbc':>11s}")
+    print(f"{'tone MHz':>9s} {'bin':>4s} {'sfdr_dbc':>9s} {'sndr_db':>8s} {'hd2_se_dbc':>11s} "
+          f"{'spur MHz':>9s}")
     rows = []
     for target in tones:
         tone = nearest_odd_bin(target * 1e6, samples, period)
         codes = ideal_codes(samples, tone, 10)
         spectra = output_spectra(codes, period, parameters, points, SEED)
         half = samples // 2
-        differential = tone_result(power(spectra["a"] - spectra["b"], half), tone)
+        level = power(spectra["a"] - spectra["b"], half)
+        differential = tone_result(level, tone)
         single = tone_result(power(spectra["a"], half), tone)
         frequency = tone / (samples * period)
+        bins = np.arange(level.size)
+        spur = int(np.argmax(np.where((bins == tone) | (bins == 0), 0, level)))
         rows.append((frequency, tone, differential["sfdr_dbc"], differential["sndr_db"], single["hd2_dbc"]))
         print(f"{frequency / 1e6:9.3f} {tone:4d} {differential['sfdr_dbc']:9.2f} "
-              f"{differential['sndr_db']:8.2f} {single['hd2_dbc']:11.2f}", flush=True)
+              f"{differential['sndr_db']:8.2f} {single['hd2_dbc']:11.2f} "
+              f"{spur / (samples * period) / 1e6:9.3f}", flush=True)
     return np.array(rows), top
 
 
@@ -297,12 +302,12 @@ def fault_comparison(clean_path, faulted_path):
                for name in FAULT_MOVES if name not in figures]
     if missing:
         raise RecordError(f"the model runs give no {', '.join(missing)}")
-    print(f"{'figure':>12s} {'clean':>9s} {'faulted':>9s} {'move':>9s} {'least':>7s}")
+    print(f"{'figure':>14s} {'clean':>9s} {'faulted':>9s} {'move':>9s} {'least':>7s}")
     moved = []
     for name in sorted(set(clean) & set(faulted)):
         move = faulted[name] - clean[name]
         least = FAULT_MOVES.get(name)
-        print(f"{name:>12s} {clean[name]:9.2f} {faulted[name]:9.2f} {move:+9.2f} "
+        print(f"{name:>14s} {clean[name]:9.2f} {faulted[name]:9.2f} {move:+9.2f} "
               f"{'' if least is None else f'{least:7.1f}'}")
         if least is not None and abs(move) > least:
             moved.append(name)
