@@ -31,9 +31,9 @@ SEED = 1
 TRANSISTOR_CORNER = "ss_hot"
 
 RECORD_SAMPLES = 1024
-# 200 points a sample (25 ps) leave the 13 to 42 ps edges too coarse and read SFDR 2 to 3 dB
-# high at 10 and 90 MHz, so 500 are taken, within 0.3 dB of 1000
-RECORD_POINTS = 500
+# Take the model bench's own 1000 points a sample. 200 points (25 ps) are too coarse for
+# the 13 to 42 ps edges and read the third harmonic 2.5 to 3.4 dB low at tt.
+RECORD_POINTS = 1000
 TONES_MHZ = (1, 2, 5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 90)
 PLOT_SIZE = (6.0, 3.5)
 PLOT_DPI = 100
