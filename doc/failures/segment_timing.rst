@@ -235,3 +235,234 @@ The SFDR figures in this note (52.1 dBc at ff_cold among them) were read by
 the sine post script before its spectrum was fixed, from 64 points a sample,
 which aliased the switching glitches (``doc/failures/sine_extracted_slice.rst``).
 They are kept as they were read.
+
+What the figure measures at the slow corners
+--------------------------------------------
+
+The runs below are ``signoff sim signoff/kedrin.toml steps --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`` on commit ``57a6251`` with the slice
+extracted. Unchanged, that commit gives exactly the figures of ``28d8ba9``
+above. The other columns were read from each run folder's
+``steps_out.dat`` and ``steps_nodes.dat`` with the functions of
+``kedrin.post.steps``.
+
+The reference slot does not hold a clock disturbance alone. The slice's
+latches start from the operating point with every MSB cell on ``ioutb``, and
+the first write at about 4 ns steers MSB cells 1 to 3 over, a step of
+1650 uA. The reference slot opens at 7.5 ns, in the tail of that step, so it
+holds a settling step of its own (the differential current before and after
+its window). Every later slot starts within 0.04 uA of the same level. The
+subtraction adds this step, of one sign, to every step, so it shortens up
+steps and lengthens down steps by the tail's area over the step's height. For
+the 1 LSB step at ss_hot that is 5.0 fC over 4.4 uA, and the up step reads
+5.11 uA against 4.43 uA without the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference slot step (uA)
+     - 1 LSB lag, bench (ps)
+     - 1 LSB lag, without the reference, up / down (ps)
+   * - tt
+     - −0.052
+     - 36.9
+     - −15.2 / −10.2
+   * - ss_hot
+     - −0.679
+     - 252.2
+     - −43.3 / −38.6
+   * - ss_cold
+     - −0.279
+     - 135.8
+     - −33.7 / −29.2
+   * - ff_cold
+     - 0.000
+     - 14.4
+     - −7.3 / −4.8
+
+The 252 ps at ss_hot is therefore an artefact of the reference slot. Up and
+down agree within 5 ps without it at every corner. The bench should start
+the slice's latches in their held state or open the reference slot after the
+first write has settled, before its figure is used at ss. The timing read
+without the reference and from the gate crossings is below (negative means
+earlier than MSB cell 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Middle, centroid / gates (ps)
+     - 4 LSB, centroid / gates (ps)
+     - 1 LSB, centroid / gates (ps)
+     - ``cksb`` after ``ckmb`` / ``cklb`` (ps)
+   * - tt
+     - +6.9 / −20.4
+     - −8.0 / −27.5
+     - −15.2 / −27.4
+     - 17.2 / 19.1
+   * - ss_hot
+     - −24.1 / −47.0
+     - −35.9 / −56.6
+     - −43.3 / −56.6
+     - 27.1 / 27.4
+   * - ss_cold
+     - −14.9 / −49.8
+     - −27.8 / −58.6
+     - −33.7 / −58.6
+     - 27.3 / 25.8
+   * - ff_cold
+     - +14.5 / −8.3
+     - +4.2 / −13.8
+     - −7.3 / −13.7
+     - 11.6 / 14.1
+
+Each entry is the worse of the two directions. So the real lags are up to
+24, 36 and 43 ps at ss_hot, not 53, 94 and 252 ps, but they still miss 10 ps.
+The middle and LSB gates cross 8 to 59 ps before the MSB gates. About half
+of that is the later arrival of ``cksb`` behind the extracted spine, and the
+rest is the slice's latch path (clock pin to gate), which is 2 ps slower than
+the schematic latch at tt, 19 to 22 ps slower at ss and 3 ps faster at
+ff_cold. Measured from its own gate crossing, each cell's centroid comes
+later than the MSB cell's by an offset that changes little with the corner:
+21 to 36 ps for the middle cell, 15 to 33 ps for the 4 LSB cell and 6 to
+29 ps for the 1 LSB cell, largest at ss_cold. The feedthrough trims were set
+on the schematic slice, and the extracted slice adds gate and output wiring
+of its own.
+
+To bring the centroid to zero, the middle, 4 LSB and 1 LSB gates must move by
+−3, +6 and +13 ps at tt, +21, +34 and +41 ps at ss_hot, +14, +27 and +31 ps at
+ss_cold and −14, −3 and +6 ps at ff_cold. A fixed delay cannot meet 10 ps, as
+the spread over the corners is 28 to 35 ps. The same spread is about 7 % of
+the ``cksb`` arrival (357 ps at ff_cold, 525 ps at tt, 840 ps at ss) for
+every segment, so a delay that scales like a load on the branch driver,
+together with a fixed advance of about 40, 30 and 20 ps from the feedthrough
+trims, would leave about ±5 ps (the ss_cold residue).
+
+Attempts on the extracted slice
+-------------------------------
+
+Each attempt changed the cells of a copy of commit ``57a6251`` and ran the
+command above on it. The lags are the bench's figures (worst direction, with
+the reference subtraction), then the worst direction without the reference,
+and the gate crossings, all against MSB cell 0. The MSB step time moved by
+less than 13 ps in every attempt.
+
+1. Every middle and LSB latch was given the wiring of cell 3 of the extracted
+   slice, as ``cparasitic`` loads to ``vssd`` in ``kd_lds``: each internal
+   node's total extracted capacitance (1.8 to 6.8 fF), 31.1 fF on ``ga`` and
+   ``gb``, and the slice spine's share per cell on ``ck`` (6.5 fF) and
+   ``ckb`` (5.2 fF). The branch drivers were not changed.
+2. The branch wiring was raised to 210 fF on ``ckm`` and ``ckmb`` and 60 fF
+   on ``ckl`` and ``cklb``, and the feedthrough trims were widened to 1.35 um
+   (``kd_sw_mid``), 0.61 um (``kd_sw_lsb``) and 0.21 um, drain only
+   (``kd_sw_lsb1``), for the fixed advance.
+3. As attempt 2, with 145 fF on ``ckm`` and ``ckmb`` and 42 fF on ``ckl`` and
+   ``cklb``, interpolated from the baseline and attempt 2 for the least
+   worst lag over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Middle (ps)
+     - 4 LSB (ps)
+     - 1 LSB (ps)
+     - ``cksb`` after ``ckmb`` / ``cklb`` (ps)
+   * - 1
+     - tt
+     - 87.3, +84.6, +71.7
+     - 67.8, +62.4, +52.0
+     - 76.9, +55.6, +52.1
+     - −3.1 / +5.5
+   * - 1
+     - ss_hot
+     - 167.9, +135.0, +112.2
+     - 167.3, +99.6, +81.1
+     - 396.0, +93.2, +81.1
+     - −7.3 / +3.8
+   * - 1
+     - ss_cold
+     - 156.4, +142.2, +111.0
+     - 138.2, +109.3, +81.3
+     - 224.2, +104.5, +81.2
+     - −5.7 / +3.3
+   * - 1
+     - ff_cold
+     - 68.9, +68.0, +45.5
+     - 54.2, +52.8, +34.6
+     - 50.8, +43.6, +34.7
+     - −0.9 / +5.7
+   * - 2
+     - tt
+     - 21.0, +18.4, +42.8
+     - 21.9, +16.6, +36.8
+     - 46.0, +24.9, +36.9
+     - −20.8 / −18.9
+   * - 2
+     - ss_hot
+     - 92.2, +59.9, +66.0
+     - 124.1, +56.4, +55.8
+     - 370.6, +63.9, +55.7
+     - −37.7 / −37.1
+   * - 2
+     - ss_cold
+     - 73.4, +60.1, +65.9
+     - 82.6, +55.1, +55.3
+     - 177.6, +63.2, +55.3
+     - −35.3 / −36.6
+   * - 2
+     - ff_cold
+     - 2.3, +1.4, +29.8
+     - 4.9, +3.0, +24.0
+     - 20.3, +12.8, +24.1
+     - −11.3 / −9.0
+   * - 3
+     - tt
+     - 10.5, −7.9, +16.8
+     - 10.5, −5.2, +11.5
+     - 26.1, +4.8, +11.6
+     - −4.5 / −4.1
+   * - 3
+     - ss_hot
+     - 45.1, +13.8, +17.8
+     - 75.1, +9.2, +12.7
+     - 313.3, +15.4, +12.6
+     - −10.4 / −12.6
+   * - 3
+     - ss_cold
+     - 31.6, +18.2, +18.4
+     - 51.1, +23.1, +14.3
+     - 148.7, +31.8, +14.5
+     - −8.6 / −12.4
+   * - 3
+     - ff_cold
+     - 20.3, −19.4, +13.9
+     - 16.3, −14.5, +9.7
+     - 11.9, −4.9, +9.8
+     - −1.8 / −0.3
+
+Attempt 1 shows that the extracted capacitance cannot be lumped to ground on
+the schematic latch. The gates then crossed 72 to 112 ps after the MSB gates,
+although the drawn latch path is at most 22 ps slower than the schematic
+one. Much of each node's extracted capacitance couples to nodes that move
+with it.
+
+Attempt 2 shows that a load on the branch scales about three times as much
+from ff_cold to ss (the gates moved by 38, 63 and 115 ps at ff_cold, tt and
+ss) as the correction that is needed. The widened trims advanced the middle
+centroid by 49 ps at tt and ff_cold but by 32 ps at ss_hot.
+
+Attempt 3 puts the middle and LSB gates 8 to 19 ps after the MSB gates at
+every corner, each segment within 6 ps over the corners, yet the centroids spread
+over 37 ps (middle −19 to +18 ps, 4 LSB −15 to +23 ps, 1 LSB −5 to +32 ps
+without the reference). What is left is the cell's own gate-to-output
+response, which moves with the corner differently for the one-finger
+switches with their overlap trims than for the drawn 14-finger MSB switch
+and its wiring. None of the three attempts meets 10 ps at every corner, and
+no cell change is proposed. Clock branch loads and trims on estimated cells
+can trade one corner against another but cannot close the spread. The next
+step is to draw a middle and an LSB cell and set the trims on their
+extracted netlists, and to correct the bench's reference slot, so that the
+slow-corner figures measure timing.
