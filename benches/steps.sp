@@ -16,14 +16,16 @@ rclk clk_source clk 50
 
 * Step one cell of each segment up and then down, each on its own 10 ns slot. Data move
 * 0.5 ns after a rising clock edge, so a step is launched by the falling edge 2 ns later.
-* The slot from the falling edge at 7.5 ns steps nothing and serves as the reference.
-vdata0 data_source0 0 pulse(0 {vdd} 15.5n 80p 80p 9.92n 200n) $ MSB cell 0
+* The slot from the falling edge at 17.5 ns steps nothing and serves as the reference.
+* It waits two slots because the slice's latches take their first write near 4 ns, and at
+* the slow corners that 1.6 mA step still settles at 7.5 ns.
+vdata0 data_source0 0 pulse(0 {vdd} 25.5n 80p 80p 9.92n 200n) $ MSB cell 0
 rdata0 data_source0 t0 50
-vdata7 data_source7 0 pulse(0 {vdd} 35.5n 80p 80p 9.92n 200n) $ middle cell 7
+vdata7 data_source7 0 pulse(0 {vdd} 45.5n 80p 80p 9.92n 200n) $ middle cell 7
 rdata7 data_source7 t7 50
-vdata22 data_source22 0 pulse(0 {vdd} 55.5n 80p 80p 9.92n 200n) $ 4 LSB cell
+vdata22 data_source22 0 pulse(0 {vdd} 65.5n 80p 80p 9.92n 200n) $ 4 LSB cell
 rdata22 data_source22 t22 50
-vdata24 data_source24 0 pulse(0 {vdd} 75.5n 80p 80p 9.92n 200n) $ 1 LSB cell
+vdata24 data_source24 0 pulse(0 {vdd} 85.5n 80p 80p 9.92n 200n) $ 1 LSB cell
 rdata24 data_source24 t24 50
 
 * held code 450: MSB cells 1 to 3, middle cells 8 to 15 and the 2 LSB cell steered to iouta
@@ -131,7 +133,7 @@ set wr_vecnames
 save i(vmeter_a) i(vmeter_b) v(clk) v(vddd)
 + v(xdac.xmsb.ga0) v(xdac.xmsb.gb0) v(xdac.ga7) v(xdac.gb7) v(xdac.ga22) v(xdac.gb22) v(xdac.ga24) v(xdac.gb24)
 + v(xdac.c0) v(xdac.c7) v(xdac.c22) v(xdac.c24) v(xdac.cksb) v(xdac.ckmb) v(xdac.cklb)
-tran 10p 97.5n 0 50p
+tran 10p 107.5n 0 50p
 rusage all
 
 * output currents, and the clock that launches each step

@@ -9,7 +9,7 @@ from wrdata_files import write_wrdata
 
 VDD = 1.2
 PERIOD = 5e-9
-STOP = 97.5e-9
+STOP = 107.5e-9
 EDGE = 50e-12
 UNIT = 2e-6
 STEP_DELAY = 900e-12

@@ -466,3 +466,45 @@ can trade one corner against another but cannot close the spread. The next
 step is to draw a middle and an LSB cell and set the trims on their
 extracted netlists, and to correct the bench's reference slot, so that the
 slow-corner figures measure timing.
+
+Reference slot moved
+--------------------
+
+The reference slot now opens at the falling edge at 17.5 ns, two slots after
+the slice's first write, and every step follows 10 ns later than before. The
+reference slot then moves the differential current by at most 0.051 uA (tt),
+0.035 uA (ss_hot), 0.027 uA (ss_cold) and 0.037 uA (ff_cold), and up and
+down steps read within 11 ps of each other. ``signoff sim
+signoff/kedrin.toml steps --corner tt,ss_hot,ss_cold,ff_cold -j 4`` with the
+moved slot and unchanged cells gives these lags against MSB cell 0, the worst
+of the two directions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, extracted slice
+     - Middle (ps)
+     - 4 LSB (ps)
+     - 1 LSB (ps)
+   * - tt
+     - 7.3
+     - 8.8
+     - 18.2
+   * - ss_hot
+     - 24.4
+     - 36.4
+     - 45.3
+   * - ss_cold
+     - 15.4
+     - 28.6
+     - 36.6
+   * - ff_cold
+     - 14.9
+     - 5.0
+     - 10.5
+
+These are the figures that the plan's 10 ps is judged by. Every lag at the
+slow corners is the middle and LSB cells stepping early, as the gate
+crossings above show. The model takes each segment's delays from the same
+deck (``doc/model.rst``), and the ``sine`` rows hold at both slow corners
+with more than 13 dB to spare.

@@ -17,7 +17,7 @@ NODE_COLUMNS = ([f"{side}_{segment}" for segment in SEGMENTS for side in ("ga", 
                 + [f"c_{segment}" for segment in SEGMENTS] + ["cksb", "ckmb", "cklb"])
 SLOTS = [("reference", None)] + [(segment, direction) for segment in SEGMENTS
                                  for direction in ("up", "down")]
-FIRST_EDGE = 7.5e-9
+FIRST_EDGE = 17.5e-9
 SLOT = 10e-9
 EDGE_TOLERANCE = 0.5e-9
 WINDOW = 7.5e-9
