@@ -176,9 +176,10 @@ the plan and F1 to F6 in the circuits and benches.
        (``doc/failures/segment_timing.rst``). On the schematic the middle and
        4 LSB cells then step within 10 ps of the MSB cell at every corner.
        With the slice extracted the plan's 10 ps is missed at the slow
-       corners (the middle cell 28 to 53 ps, the bench's worst direction),
-       and the 1 LSB cell misses it everywhere; this stands in
-       ``signoff/pending``. The SFDR of 52.1 dBc was itself read by a
+       corners (the middle cell 15.4 and 24.4 ps, the 1 LSB cell 36.6 and
+       45.3 ps, the bench's worst direction). Three recorded attempts with
+       branch loads and trims traded one corner against another, and this
+       stands in ``signoff/pending``. The SFDR of 52.1 dBc was itself read by a
        spectrum that aliased the switching glitches
        (``doc/failures/sine_extracted_slice.rst``).
      - The ``steps`` bench prints each segment's step time against the MSB
