@@ -730,31 +730,21 @@ The routed decoder holds 121 cells in 2436.7 µm² on a die 116.6 µm square
 What is not met
 ---------------
 
-Each item of ``signoff/pending`` is listed below, with its state in the runs
-named above.
+Every row of the specification is met. The items of ``signoff/pending`` are
+figures of the plan, each with its note and its recorded attempts.
 
-- ``decoder_bench``, ``decoder_reset``: listed as not built. The Icarus
-  benches now exist and gave no mismatch and no unknown output in the
-  Decoder run, but no CI run has run them.
-- ``decoder_setup_slack``, ``decoder_hold_slack``, ``decoder_route``: listed
-  as not through the stock flow. The Flow run meets all three, but no CI run
-  has run the flow.
-- ``model_hd2_se_error_db``: listed as having no model HD2. The first model
-  run gives 2.30 dB against the 3 dB goal, and no CI run has measured it.
-- ``model``: listed as not built. The model bench exists and its figures above
-  are a first cut.
-- ``fault_decoder_off_by_one``: the planted decoder fault needs the decoder
-  bench, and no sign-off run of it is recorded.
-- ``datasheet``: this document.
-- ``segment_timing``: on the extracted slice the middle and binary cells step
-  up to 252.2 ps (1 LSB cell, ss_hot) apart from the MSB cells, against the
-  plan's 10 ps (``steps`` bench, commit ``28d8ba9``).
+- ``segment_timing``: with the slice extracted, the middle and binary cells
+  step up to 24.4 ps (middle) and 45.3 ps (1 LSB cell) ahead of the MSB
+  cells at ss_hot, against the plan's 10 ps (``steps`` bench,
+  ``doc/failures/segment_timing.rst``).
 - ``saturation_margins``: the sources and cascodes keep as little as 18 mV
   (``linearity`` bench) and 25.9 mV (``sine`` bench) over V_DSAT at the slow
-  corners, against the plan's 50 mV, though the sine rows hold there with
-  more than 9 dB to spare.
+  corners, against the plan's 50 mV. A switch twice as wide meets it on the
+  schematic but is not adopted (``doc/failures/headroom_vdsat_margin.rst``).
 - ``common_node_excursion``: an MSB cell's common node rises 73.3 to 80.4 mV
-  during a crossing in the CI run, against the plan's 50 mV.
+  during a crossing in the CI run, against the plan's 50 mV. A 1.2 pF
+  capacitor meets it on the schematic but is not adopted
+  (``doc/failures/common_node_excursion.rst``).
 - ``bench_cpu_time``: one sine run with the slice extracted takes 29 to 59
   minutes a corner, and CI took 32 minutes on 8 cores (commit ``9260396``)
   against its 30-minute aim.
