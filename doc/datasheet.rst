@@ -216,10 +216,9 @@ The other figures come from these runs:
    * - CI
      - The CI run of commit ``208bc49`` (``.ci/run`` in a fresh clone)
    * - Model
-     - ``signoff sim signoff/kedrin.toml model --corner tt`` on commit
-       ``f69a6e2``, with the slice extracted in its steps block. The same
-       command at ``ss_hot,ff_cold`` on commit ``539a97f`` (the same model
-       code) gave the agreement at those corners.
+     - ``signoff sim signoff/kedrin.toml model --corner tt,ss_hot,ff_cold
+       -j 3`` on commit ``e5ed476``, with the slice extracted in its steps
+       block
    * - Decoder
      - ``signoff sim signoff/kedrin.toml decoder --corner tt`` on commit
        ``4745f46``, in Icarus
@@ -345,7 +344,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``sfdr_20tone`` (dB)
      - ≥ 60
-     - 62.14
+     - 62.13
      -
      -
      -
@@ -675,19 +674,19 @@ output admittance draws, and adds the noise estimate.
      - −62.60
      - error ≤ 3 dB (goal)
    * - SFDR, differential (dBc)
-     - 70.86
+     - 70.96
      - 71.26
      - none
    * - HD2, differential (dBc)
-     - −86.95
+     - −86.90
      - −108.52
      - ≤ −65 (stretch, transistors)
    * - SNDR (dB)
-     - 62.28
+     - 62.29
      - 62.51
      - none
    * - SFDR of 20 tones (dB)
-     - 62.14
+     - 62.13
      - not simulated
      - ≥ 60 (stretch)
 

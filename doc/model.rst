@@ -104,7 +104,12 @@ You run the bench at one corner with::
 
 It takes 3 to 4 minutes at tt, and its run folder is ``DIR/spec/model/tt/``.
 The figures below are from ``make model-records`` on commit ``46f5174``, which
-runs the bench at tt and ss_hot with ``-j 2``.
+runs the bench at tt and ss_hot with ``-j 2``. On commit ``e5ed476`` the
+``steps`` deck opens its reference slot two slots later, clear of the slice's
+first write, and ``signoff sim signoff/kedrin.toml model --corner
+tt,ss_hot,ff_cold -j 3`` there gives the same single-ended HD2 at every
+corner, with SFDR 70.96, 70.19 and 70.35 dBc, SNDR 62.29, 60.49 and 61.44 dB
+and 20-tone SFDR 62.13, 61.30 and 61.48 dB at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +171,8 @@ CI run of commit ``208bc49``, with the MSB slice extracted. The model values at
 tt and ss_hot are from ``make model-records`` on commit ``46f5174``, and the
 value at ff_cold from ``signoff sim signoff/kedrin.toml model --corner
 ss_hot,ff_cold -j 2`` with the model and cells of commit ``539a97f`` (its
-ss_hot value is the same, −60.40 dBc). The model has not been run at ss_cold.
+ss_hot value is the same, −60.40 dBc). The run of commit ``e5ed476`` gives
+the same three values. The model has not been run at ss_cold.
 
 .. list-table::
    :header-rows: 1

@@ -36,8 +36,9 @@ matched in LVS (315 devices), and its extracted netlist (capacitance only,
 Every other block is simulated as its schematic. The transistor figures below
 come from the CI run of commit `208bc49` (`.ci/run` in a fresh clone), read
 from its sign-off report; no circuit has changed since. The model, decoder and
-flow figures come from `signoff sim signoff/kedrin.toml BENCH --corner tt` on
-commit `f69a6e2` (model and decoder) and `e3e7308` (flow). The datasheet,
+flow figures come from `signoff sim signoff/kedrin.toml BENCH` on commit
+`e5ed476` (model, at tt, ss_hot and ff_cold), `4745f46` (decoder) and `e3e7308`
+(flow). The datasheet,
 `doc/datasheet.rst`, has every row with its run and the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
@@ -56,7 +57,7 @@ commit `f69a6e2` (model and decoder) and `e3e7308` (flow). The datasheet,
 | Power (mW) | ≤ 7 at tt | 4.3681 | | | | extracted slice |
 | HD2 single-ended, model (dBc), no limit | | −60.28 | −60.40 | | −59.81 | model |
 | Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 2.32 | 2.83 | | 2.25 | model, extracted slice |
-| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.14 | | | | model |
+| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.13 | | | | model |
 | Decoder bench mismatches | 0 | 0 | | | | Icarus |
 | Unknown decoder outputs after reset | 0 | 0 | | | | Icarus |
 | Decoder setup slack (ns), slow and fast corners, 5 % derate | ≥ 0 | 0.6392 | | | | stock OpenROAD flow |
