@@ -6,12 +6,12 @@ block simulations at one corner. You use it for records that are too long
 for a transistor simulation, such as many mismatch samples, many tone
 frequencies or long multitone records. Output A carries::
 
-    i_A(t) = sum_k I_k (1 + e_k) [a_k(t) + r_k(t) a_k / (a_k + b_k)]
+    i_A(t) = sum_k I_k (1 + e_k) [a_k(t) + r_k(t) s_k(t)]
              - d/dt Q_A(x_A(t), v_A(t)) - J_A(x_A(t), v_A(t)) + n_A(t)
 
-and output B the same with a and b exchanged. The sum runs over the 25 cells
-(7 MSB cells of 128 LSB, 15 middle cells of 8 LSB, and the 4, 2 and 1 LSB
-cells).
+and output B the same with a and b exchanged and s_k replaced by 1 - s_k. The
+sum runs over the 25 cells (7 MSB cells of 128 LSB, 15 middle cells of 8 LSB,
+and the 4, 2 and 1 LSB cells).
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,8 @@ cells).
    * - r_k
      - The share held back on the cell's common node while both switches
        are partly off, h_k = 1 − a_k − b_k, low-passed with the return time
-       and returned to the side that is on
+       and returned to the side that the cell turns to (s_k is 1 from the
+       start of a turn to IOUTA, 0 from the start of a turn to IOUTB)
      - Steps
    * - Q_A, J_A
      - Integrals from 0 V of the output capacitance and conductance over code

@@ -2,21 +2,22 @@
 
 Output A carries
 
-    i_A(t) = sum_k I_k (1 + e_k) [a_k(t) + r_k(t) a_k / (a_k + b_k)]
+    i_A(t) = sum_k I_k (1 + e_k) [a_k(t) + r_k(t) s_k(t)]
              - d/dt Q_A(x_A(t), v_A(t)) - J_A(x_A(t), v_A(t)) + n_A(t)
 
-and output B the same with a and b exchanged. a_k and b_k are the shares of
-cell k's current that its two switches pass. Each moves as a ramp of width w
-centred on the launching clock edge plus the segment's on or off delay, the
-IOUTA side plus half the true-to-complement skew and the IOUTB side minus
-half. What neither switch passes, h_k = 1 - a_k - b_k, is held back on the
-common node and returned to the side that is on as r_k, h_k low-passed with
-the return time. x_A is the share of full scale steered to A, and v_A the
-voltage of A's load. Q_A and J_A are the integrals from 0 V of the output
-capacitance and conductance that the admittance block simulation gives over
-code and voltage, taken bin by bin at the bin's own frequency. n_A is noise
-drawn from the .noise density of bias and array, an estimate for a clocked
-circuit.
+and output B the same with a and b exchanged and s_k replaced by 1 - s_k. a_k
+and b_k are the shares of cell k's current that its two switches pass. Each
+moves as a ramp of width w centred on the launching clock edge plus the
+segment's on or off delay, the IOUTA side plus half the true-to-complement
+skew and the IOUTB side minus half. What neither switch passes,
+h_k = 1 - a_k - b_k, is held back on the common node and returned as r_k, h_k
+low-passed with the return time, to the side that the cell turns to (s_k is 1
+from the start of a turn to IOUTA and 0 from the start of a turn to IOUTB).
+x_A is the share of full scale steered to A, and v_A the voltage of A's load.
+Q_A and J_A are the integrals from 0 V of the output capacitance and
+conductance that the admittance block simulation gives over code and voltage,
+taken bin by bin at the bin's own frequency. n_A is noise drawn from the
+.noise density of bias and array, an estimate for a clocked circuit.
 """
 
 from dataclasses import dataclass
