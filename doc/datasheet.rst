@@ -197,7 +197,9 @@ Performance
 -----------
 
 The transistor figures come from the CI run of commit ``208bc49`` (``.ci/run``
-in a fresh clone). The circuits have not changed since that commit. The
+in a fresh clone). The circuits have not changed since that commit, and the
+CI run of commit ``fe32b06`` gave every transistor figure again exactly, with
+the model, decoder and flow rows as below, and ended in SIGNOFF PASS. The
 ``sine`` and ``skew`` runs simulate the whole DAC with the MSB slice extracted
 from its layout (capacitance only), and their ``cells.spice`` holds the flat
 extracted ``kd_msb_slice``. The ``latch``, ``linearity``, ``stability`` and
@@ -745,7 +747,7 @@ figures of the plan, each with its note and its recorded attempts.
   capacitor meets it on the schematic but is not adopted
   (``doc/failures/common_node_excursion.rst``).
 - ``bench_cpu_time``: one sine run with the slice extracted takes 29 to 59
-  minutes a corner, and CI took 32 minutes on 8 cores (commit ``9260396``)
+  minutes a corner, and CI took 34.5 minutes on 8 cores (commit ``fe32b06``)
   against its 30-minute aim.
 - ``skew_mismatch``: over 30 mismatch samples at tt the extracted slice gives
   4.22 to 9.96 ps of worst-cell skew, so you should expect 4 to 10 ps in a

@@ -105,3 +105,8 @@ The SFDR and SNDR figures of the first tolerance comparison (the earlier
 ``kd_lds`` sizing) were read from
 64 points a sample, before the spectrum was fixed to integrate the
 simulator's points exactly (``doc/failures/sine_extracted_slice.rst``).
+
+CI with the model, decoder and flow benches (commit ``fe32b06``) took 34.5
+minutes on 8 cores, of which the whole DAC's rows took 1818 s. The four sine
+runs set that time. The model bench runs the steps deck on the whole DAC at
+tt only, and the decoder and flow benches take about a minute together.

@@ -98,12 +98,15 @@ transistors, partly because its admittance block uses schematic switches
 while the transistors' slice is extracted (−61.17 dBc with the schematic
 slice at tt).
 
-That CI run of `208bc49` took 32 minutes on 8 cores, against the 30-minute
-aim. The slice's own configuration ended in SIGNOFF PASS, with its planted
-layout fault caught. What stays open in `signoff/pending` are figures of the
-plan, not rows of the specification: segment timing, saturation margins and
-common-node excursion at the slow corners, CPU time, and skew under mismatch,
-each with its note in `doc/failures/`.
+That CI run of `208bc49` took 32 minutes on 8 cores. The CI run of commit
+`fe32b06`, the first with the model, decoder and flow benches, took 34.5
+minutes, against the 30-minute aim. It reproduced every transistor figure
+above exactly, and the model, decoder and flow figures of the table, and both
+configurations ended in SIGNOFF PASS, with all four planted faults caught.
+What stays open in `signoff/pending` are figures of the plan, not rows of the
+specification: segment timing, saturation margins and common-node excursion
+at the slow corners, CPU time, and skew under mismatch, each with its note in
+`doc/failures/`.
 
 ## Running it
 
