@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from kedrin import sine, spice
+from kedrin.benches.linearity import BenchError, environment
 from kedrin.measure.linearity import dnl_inl, worst
 from kedrin.measure.spectrum import ideal_codes
 from kedrin.model import blocks
@@ -18,13 +19,6 @@ MULTITONE_SAMPLES = 2000
 MULTITONE_BINS = [30 + 9 * tone for tone in range(20)]
 MULTITONE_POINTS = 500
 SEED = 1
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise blocks.BlockError(f"{name} is not set")
-    return value
 
 
 def load(path):
@@ -107,6 +101,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BlockError, ModelError, spice.SimulationError, ValueError, OSError) as error:
+    except (BenchError, blocks.BlockError, ModelError, spice.SimulationError, ValueError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)

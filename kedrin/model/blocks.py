@@ -6,9 +6,10 @@ import re
 import numpy as np
 
 from kedrin import spice
-from kedrin.benches.linearity import CELLS, array_devices, switch_kind
+from kedrin.benches.linearity import CELLS, switch_kind
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
+from kedrin.measure.linearity import steering
 from kedrin.model.dac import Admittance
 from kedrin.post import steps as steps_bench
 
@@ -33,10 +34,7 @@ class BlockError(Exception):
 
 def cells_on(code):
     """Cells steered to IOUTA at a code, as the decoder sets them."""
-    on = {cell for cell in range(7) if code >> 7 > cell}
-    on |= {7 + cell for cell in range(15) if (code >> 3) & 15 > cell}
-    on |= {cell for bit, cell in ((2, 22), (1, 23), (0, 24)) if code >> bit & 1}
-    return on
+    return set(np.nonzero(steering()[code])[0].tolist())
 
 
 def array_lines(header, netlist, reference_ac=0):

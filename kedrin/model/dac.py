@@ -26,6 +26,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.signal import lfilter
 
+from kedrin.measure.linearity import steering
 from kedrin.measure.spectrum import tone_figures
 
 BITS = 10
@@ -50,15 +51,7 @@ def thermometer(codes):
         raise ModelError("codes must be a non-empty flat list")
     if np.any((codes < 0) | (codes > TOP)) or np.any(codes != np.round(codes)):
         raise ModelError(f"codes must be integers from 0 to {TOP}")
-    codes = codes.astype(int)
-    states = np.zeros((CELLS, codes.size))
-    for cell in range(7):
-        states[cell] = (codes >> 7) > cell
-    for cell in range(15):
-        states[7 + cell] = ((codes >> 3) & 15) > cell
-    for cell, bit in ((22, 2), (23, 1), (24, 0)):
-        states[cell] = (codes >> bit) & 1
-    return states
+    return steering()[codes.astype(int)].T.astype(float)
 
 
 @dataclass
