@@ -19,7 +19,7 @@ xs0_12 s0 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs0_13 s0 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs0_14 s0 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs0_15 s0 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc0 c0 vbc s0 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ V_DSAT 0.16 V at 278 uA, ss hot
+xc0 c0 vbc s0 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ V_DSAT 0.16 V at 278 uA, ss hot
 xs1_0 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs1_1 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs1_2 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -36,7 +36,7 @@ xs1_12 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs1_13 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs1_14 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs1_15 s1 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc1 c1 vbc s1 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc1 c1 vbc s1 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 xs2_0 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs2_1 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs2_2 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -53,7 +53,7 @@ xs2_12 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs2_13 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs2_14 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs2_15 s2 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc2 c2 vbc s2 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc2 c2 vbc s2 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 xs3_0 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs3_1 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs3_2 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -70,7 +70,7 @@ xs3_12 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs3_13 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs3_14 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs3_15 s3 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc3 c3 vbc s3 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc3 c3 vbc s3 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 xs4_0 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs4_1 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs4_2 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -87,7 +87,7 @@ xs4_12 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs4_13 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs4_14 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs4_15 s4 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc4 c4 vbc s4 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc4 c4 vbc s4 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 xs5_0 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs5_1 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs5_2 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -104,7 +104,7 @@ xs5_12 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs5_13 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs5_14 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs5_15 s5 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc5 c5 vbc s5 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc5 c5 vbc s5 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 xs6_0 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs6_1 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs6_2 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
@@ -121,52 +121,52 @@ xs6_12 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs6_13 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs6_14 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xs6_15 s6 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc6 c6 vbc s6 vdda sg13_lv_pmos w=256u l=0.3u ng=64  $ MSB cascode
+xc6 c6 vbc s6 vdda sg13_lv_pmos w=384u l=0.3u ng=96  $ MSB cascode
 
 * middle cells, one unit each
 xs7 s7 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc7 c7 vbc s7 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc7 c7 vbc s7 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs8 s8 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc8 c8 vbc s8 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc8 c8 vbc s8 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs9 s9 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc9 c9 vbc s9 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc9 c9 vbc s9 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs10 s10 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc10 c10 vbc s10 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc10 c10 vbc s10 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs11 s11 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc11 c11 vbc s11 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc11 c11 vbc s11 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs12 s12 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc12 c12 vbc s12 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc12 c12 vbc s12 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs13 s13 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc13 c13 vbc s13 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc13 c13 vbc s13 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs14 s14 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc14 c14 vbc s14 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc14 c14 vbc s14 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs15 s15 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc15 c15 vbc s15 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc15 c15 vbc s15 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs16 s16 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc16 c16 vbc s16 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc16 c16 vbc s16 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs17 s17 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc17 c17 vbc s17 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc17 c17 vbc s17 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs18 s18 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc18 c18 vbc s18 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc18 c18 vbc s18 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs19 s19 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc19 c19 vbc s19 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc19 c19 vbc s19 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs20 s20 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc20 c20 vbc s20 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc20 c20 vbc s20 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 xs21 s21 vbp vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xc21 c21 vbc s21 vdda sg13_lv_pmos w=16u l=0.3u ng=4  $ MSB cascode over 16
+xc21 c21 vbc s21 vdda sg13_lv_pmos w=24u l=0.3u ng=6  $ MSB cascode over 16
 
 * binary cells, narrower devices of the unit's length
 xs22 s22 vbp vdda vdda sg13_lv_pmos w=14u l=2.3u ng=2  $ 4 LSB, half a unit, 7 um fingers kept
-xc22 c22 vbc s22 vdda sg13_lv_pmos w=8u l=0.3u ng=2  $ 4 LSB cascode at the MSB density
+xc22 c22 vbc s22 vdda sg13_lv_pmos w=12u l=0.3u ng=3  $ 4 LSB cascode at the MSB density
 xs23 s23 vbp vdda vdda sg13_lv_pmos w=7u l=2.3u ng=1  $ 2 LSB, one 7 um finger
-xc23 c23 vbc s23 vdda sg13_lv_pmos w=4u l=0.3u ng=1  $ 2 LSB cascode at the MSB density
+xc23 c23 vbc s23 vdda sg13_lv_pmos w=6u l=0.3u ng=2  $ 2 LSB cascode at the MSB density
 xs24 s24 vbp vdda vdda sg13_lv_pmos w=3.5u l=2.3u ng=1  $ 1 LSB, eighth of a unit
-xc24 c24 vbc s24 vdda sg13_lv_pmos w=2u l=0.3u ng=1  $ 1 LSB cascode at the MSB density
+xc24 c24 vbc s24 vdda sg13_lv_pmos w=3u l=0.3u ng=1  $ 1 LSB cascode at the MSB density
 
 * reference replica, 32 LSB on the amplifier's own gate line
 xr0 sr vrg vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xr1 sr vrg vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xr2 sr vrg vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
 xr3 sr vrg vdda vdda sg13_lv_pmos w=28u l=2.3u ng=4  $ 8-LSB unit
-xcr rep vbc sr vdda sg13_lv_pmos w=64u l=0.3u ng=16  $ cascode at the MSB density
+xcr rep vbc sr vdda sg13_lv_pmos w=96u l=0.3u ng=24  $ cascode at the MSB density
 .ends kd_array

@@ -1,17 +1,17 @@
 * 4 LSB current switch
 .subckt kd_sw_lsb c ga gb outa outb vdda
 * switch pair
-xma outa ga c vdda sg13_lv_pmos w=4.375u l=0.7u ng=1 $ MSB pair scaled by 1/32
-xmb outb gb c vdda sg13_lv_pmos w=4.375u l=0.7u ng=1 $ mirror of xma
+xma outa ga c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ MSB pair scaled by 1/32
+xmb outb gb c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ mirror of xma
 
 * common-node reservoir
-xcn c vdda cap_cmim w=3.5u l=3.5u $ 19 fF, the MSB's over 32
+xcn c vdda cap_cmim w=6.77u l=6.77u $ 69 fF, the MSB's over 32
 
 * gate load trim, on vdda as in kd_sw_mid
-xda vdda ga vdda vdda sg13_lv_pmos w=46u l=0.7u ng=4 $ the MSB gate's charge with the switch
-xdb vdda gb vdda vdda sg13_lv_pmos w=46u l=0.7u ng=4 $ mirror of xda
+xda vdda ga vdda vdda sg13_lv_pmos w=92u l=0.7u ng=8 $ the MSB gate's charge with the switch
+xdb vdda gb vdda vdda sg13_lv_pmos w=92u l=0.7u ng=8 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
-xfa outb ga outb vdda sg13_lv_pmos w=0.38u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt
-xfb outa gb outa vdda sg13_lv_pmos w=0.38u l=0.13u ng=1
+xfa outb ga outb vdda sg13_lv_pmos w=0.76u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt
+xfb outa gb outa vdda sg13_lv_pmos w=0.76u l=0.13u ng=1
 .ends kd_sw_lsb
