@@ -165,3 +165,24 @@ model-fault: layout
 	fi; \
 	echo "model-fault: clean run $$clean, faulted run $(FAULT_LOG)"; \
 	$(PYTHON) -m kedrin.model.records fault $$clean $(FAULT_LOG) | tee $(MODEL_RECORDS)/fault.log
+
+# The skew bench over mismatch samples at several corners with the slice extracted, outside
+# CI, and the figures of each corner from every sample's post. The nominal run of each corner
+# comes with the samples. The records are in doc/failures/skew_mismatch.rst.
+CORNERS ?= tt,ss_cold,ff_cold,ss_hot
+SAMPLES ?= 30
+JOBS ?= 4
+SKEW_RECORDS := build/records/skew-mismatch
+SKEW_RUN := $(SKEW_RECORDS)/sim
+
+.PHONY: skew-mismatch
+skew-mismatch: SHELL := /bin/bash
+skew-mismatch: .SHELLFLAGS := -o pipefail -c
+skew-mismatch: layout
+	mkdir -p $(SKEW_RECORDS)
+	@status=0; \
+	signoff sim signoff/kedrin.toml skew --corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(SKEW_RUN) | tee $(SKEW_RECORDS)/sim.log || status=1; \
+	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(CORNERS) --samples $(SAMPLES) \
+		2>&1 | tee $(SKEW_RECORDS)/summary.log || status=1; \
+	exit $$status
