@@ -12,7 +12,7 @@ import numpy as np
 from kedrin.post.skew import CELLS
 
 LIMIT_PS = 5.0
-# R15 budgets each corner's sigma per edge so that nominal plus 2.7 sigma stays within the limit
+# A corner's sigma per edge is budgeted so that its nominal plus 2.7 sigma stays within the limit
 BUDGET_SIGMAS = 2.7
 EDGES = ("rising", "falling")
 POST_LOG = "post.log"
@@ -199,6 +199,11 @@ def summarize(record):
         if cells.size:
             print(f"{name}: ga {edge}, mean of each cell "
                   + " ".join(f"{value:+.2f}" for value in cells.mean(axis=0)) + " ps")
+
+    worsts = np.array([sample.worst_ps for sample in record.samples])
+    if worsts.size > 1:
+        print(f"{name}: worst skew of a sample, mean {worsts.mean():.2f} ps, sigma {worsts.std(ddof=1):.2f} ps, "
+              f"{worsts.min():.2f} to {worsts.max():.2f} ps")
 
     worst = worst_sample(record.samples)
     if worst is not None:

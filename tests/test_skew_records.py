@@ -51,6 +51,7 @@ def test_known_corner(tmp_path, capsys):
     assert skew_records.main([str(tmp_path), "--corners", "tt", "--samples", "3"]) == 0
     out = capsys.readouterr().out
     assert "tt: worst skew within 5 ps in 3 of 3 samples" in out
+    assert "tt: worst skew of a sample, mean 3.00 ps, sigma 1.00 ps, 2.00 to 4.00 ps" in out
     assert "tt: worst sample tt_sample_3, 4.00 ps (cell 3, ga rising, +4.00 ps)" in out
 
     # Each rising set holds six cells at +1 and one at 2, 3 or 4 ps
