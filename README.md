@@ -141,6 +141,7 @@ make flow         # the decoder through the stock OpenROAD flow into build/flow 
 make plots RUN=build/signoff/kedrin/spec   # redraws the datasheet's plots from a sign-off run
 make model-records   # the model's 1000-sample linearity and SFDR against tone frequency (doc/model.rst)
 make model-fault     # the model bench on a copy with one MSB cell of 15 units (doc/model.rst)
+make skew-mismatch   # the skew bench over 30 mismatch samples at four corners, with each corner's figures (doc/failures/skew_mismatch.rst)
 ```
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
