@@ -1,6 +1,8 @@
 # MSB slice layout
 
+import math
 import os
+import re
 import sys
 
 KIT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
@@ -26,30 +28,117 @@ ALONG = (WIRE, PAD)   # landing on a vertical line
 TRACK = 0.6           # channel track pitch
 PAD_OFFSET = 0.45     # gate contact, left of a device's active
 
-# Latch cell devices as in cells/kd_lds.sp, named after the true side: (model, w, l, ng)
-LATCH = {
-    "ckn_p": ("pmos", 0.84, 0.13, 1), "ckn_n": ("nmos", 0.42, 0.13, 1),
-    "mi_p": ("pmos", 0.5, 0.13, 1), "mi_n": ("nmos", 0.5, 0.13, 1),
-    "m1_p": ("pmos", 0.84, 0.13, 1), "m1_n": ("nmos", 0.42, 0.13, 1),
-    "m2_p": ("pmos", 0.3, 0.13, 1), "m2_n": ("nmos", 0.3, 0.13, 1),
-    "mf_p": ("pmos", 0.3, 0.13, 1), "mf_n": ("nmos", 0.3, 0.13, 1),
-    "ckbn_p": ("pmos", 1.2, 0.13, 1), "ckbn_n": ("nmos", 0.6, 0.13, 1),
-    "ckbd_p": ("pmos", 1.8, 0.13, 1), "ckbd_n": ("nmos", 0.9, 0.13, 1),
-    "ta_p": ("pmos", 4.5, 0.13, 1), "ta_n": ("nmos", 1.5, 0.13, 1),
-    "pa_p": ("pmos", 2.4, 0.13, 1), "pa_n": ("nmos", 2.4, 0.13, 1),
-    "la_p": ("pmos", 1.05, 0.13, 1), "la_n": ("nmos", 0.45, 0.13, 1),
-    "a1_p": ("pmos", 1.8, 0.13, 1), "a1_n": ("nmos", 0.9, 0.13, 1),
-    "a2_p": ("pmos", 5.4, 0.13, 1), "a2_n": ("nmos", 2.7, 0.13, 1),
-    "a3_p": ("pmos", 16.0, 0.13, 2), "a3_n": ("nmos", 8.0, 0.13, 2),
-    "a4_p": ("pmos", 50.4, 0.13, 8), "a4_n": ("nmos", 22.0, 0.13, 4),
-}
+CELL_FOLDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "cells")
+MODELS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+# Instances drawn once for both sides, named after the true side, and their mirrors
 MASTER = ["ckn_p", "ckn_n", "mi_p", "mi_n", "m1_p", "m1_n", "m2_p", "m2_n", "mf_p", "mf_n",
           "ckbn_p", "ckbn_n", "ckbd_p", "ckbd_n"]
-HALF = [name for name in LATCH if name not in MASTER]
+HALF = ["la_p", "la_n", "pa_p", "pa_n", "ta_p", "ta_n", "a1_p", "a1_n", "a2_p", "a2_n",
+        "a3_p", "a3_n", "a4_p", "a4_n", "a5_p", "a5_n"]
+MIRROR = {"la": "lb", "pa": "pb", "ta": "tb", "a1": "b1", "a2": "b2", "a3": "b3", "a4": "b4", "a5": "b5"}
 
-# Switch cell devices as in cells/kd_sw_msb.sp
-SWITCH = ("pmos", 140.0, 0.7, 14)
-RESERVOIR = (20.0, 20.0)
+
+def read_subcircuit(file_name, subcircuit):
+    """Devices of one subcircuit by instance name, without the leading x: (model, w, l, ng)."""
+    path = os.path.join(CELL_FOLDER, file_name)
+    lines, inside, found = [], False, False
+    with open(path) as deck:
+        for raw in deck:
+            line = raw.split("$")[0].strip()
+            words = line.lower().split()
+            if not words or line.startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                inside = found = words[1] == subcircuit
+            elif words[0] == ".ends":
+                inside = False
+            elif inside and line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif inside:
+                lines.append(line)
+    if not found:
+        sys.exit(f"kd_msb_slice: {file_name} has no subcircuit {subcircuit}")
+
+    devices = {}
+    for line in lines:
+        words = line.lower().split()
+        where = f"{file_name}, {words[0]}"
+        name = words[0][1:]
+        if not words[0].startswith("x"):
+            sys.exit(f"kd_msb_slice: {where}: only kit devices called as x instances are drawn")
+        if name in devices:
+            sys.exit(f"kd_msb_slice: {where}: instance named twice")
+        model = [word for word in words[1:] if "=" not in word][-1]
+        if model not in MODELS:
+            sys.exit(f"kd_msb_slice: {where}: model {model} has no PCell here")
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if set(values) - {"w", "l", "ng"} or not {"w", "l"} <= set(values):
+            sys.exit(f"kd_msb_slice: {where}: the drawing takes w, l and ng only, not {' '.join(sorted(values))}")
+        devices[name] = (MODELS[model], micrometres(values["w"], where), micrometres(values["l"], where),
+                         count(values.get("ng", "1"), where))
+    return devices
+
+
+def micrometres(text, where):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(m|u|n|p)?", text)
+    if not match:
+        sys.exit(f"kd_msb_slice: {where}: cannot read the size {text}")
+    return round(float(match[1]) * SCALE[match[2] or ""], 6)
+
+
+def count(text, where):
+    if not text.isdigit() or int(text) < 1:
+        sys.exit(f"kd_msb_slice: {where}: cannot read ng={text}")
+    return int(text)
+
+
+def mirrored(name):
+    stem, _, kind = name.rpartition("_")
+    return f"{MIRROR[stem]}_{kind}" if stem in MIRROR else None
+
+
+def check_instances(file_name, devices, drawn, mirrors):
+    """Refuse a cell whose instances differ from those drawn, or whose two sides differ."""
+    expected = set(drawn) | {mirror for mirror in mirrors.values() if mirror}
+    missing = sorted(expected - set(devices))
+    unknown = sorted(set(devices) - expected)
+    if missing or unknown:
+        problems = [f"x{name} is missing" for name in missing]
+        problems += [f"x{name} has no place in the drawing" for name in unknown]
+        sys.exit(f"kd_msb_slice: {file_name}: {', '.join(problems)}")
+    for name, mirror in mirrors.items():
+        if mirror and devices[name] != devices[mirror]:
+            sys.exit(f"kd_msb_slice: {file_name}: x{mirror} ({size(devices[mirror])}) differs from x{name} "
+                     f"({size(devices[name])}), but one half is drawn for both sides")
+    for name in drawn:
+        model, w, _, ng = devices[name]
+        kind = {"p": "pmos", "n": "nmos"}.get(name.rpartition("_")[2])
+        if kind and model != kind:
+            sys.exit(f"kd_msb_slice: {file_name}: x{name} is drawn as {kind}, not {model}")
+
+        # Refuse fingers off the 10 nm grid, which the kit's PCells draw without contacts
+        if model != "cmim" and round(w / ng * 1000, 6) % 10:
+            sys.exit(f"kd_msb_slice: {file_name}: x{name} has fingers of {w / ng:g} um, "
+                     f"not a multiple of 10 nm")
+
+
+def size(device):
+    return f"{device[0]} w={device[1]:g}u l={device[2]:g}u ng={device[3]}"
+
+
+def read_cells():
+    latch = read_subcircuit("kd_lds.sp", "kd_lds")
+    check_instances("kd_lds.sp", latch, MASTER + HALF, {name: mirrored(name) for name in HALF})
+    switch = read_subcircuit("kd_sw_msb.sp", "kd_sw_msb")
+    check_instances("kd_sw_msb.sp", switch, ["ma", "cn"], {"ma": "mb"})
+    if switch["ma"][0] != "pmos" or switch["cn"][0] != "cmim":
+        sys.exit("kd_msb_slice: kd_sw_msb.sp: xma must be a PMOS and xcn a MIM capacitor")
+    return latch, switch["ma"], switch["cn"][1:3]
+
+
+LATCH, SWITCH, RESERVOIR = read_cells()
 
 
 def dbu(value):
@@ -67,11 +156,11 @@ def tallest(names, model):
 # Rows, bottom up, in the cell's micrometres
 RAIL = 0.8
 OUTA_Y, OUTB_Y, OUT_RAIL = 1.0, 2.8, 1.2
-ISLAND_Y = 3.6
-RESERVOIR_Y = 5.1
+RESERVOIR_Y = 0.9
 VDDA_Y = 6.1
 SWITCH_Y = 7.6
-LATCH_VSSD_Y = SWITCH_Y + SWITCH[1] / SWITCH[3] + 1.3
+SWITCH_TOP = SWITCH_Y + SWITCH[1] / SWITCH[3]
+LATCH_VSSD_Y = SWITCH_TOP + 1.3
 
 # The tallest NMOS keeps its gate 0.3 um from the substrate ties' pSD, the latch channel
 # stays clear of the reservoir's bottom plate, and the well ties under vddd keep 0.18 um
@@ -99,8 +188,10 @@ HALF_COLUMNS = [
     ("2", "a2_p", "a2_n", 0, 0),
     ("3", "a3_p", "a3_n", 0, 0),
     ("4", "a4_p", "a4_n", 0, 0),
+    ("5", "a5_p", "a5_n", 0, 0),
 ]
 SWITCH_X = 0.4
+TIES = [6.0 * k + 2.6 for k in range(-3, 3)]
 
 # Master band, left to right: (name, pmos, nmos, gap after). The slave clock inverters
 # sit in the middle, so their outputs drop straight down beside the axis.
@@ -165,10 +256,6 @@ class Sheet:
 
     def place(self, device, x, y):
         model, w, l, ng = LATCH[device] if device in LATCH else device
-
-        # Refuse fingers off the 10 nm grid, which the kit's PCells draw without contacts
-        if round(w / ng * 1000, 6) % 10:
-            raise ValueError(f"{device}: finger width {w / ng:g} um is not a multiple of 10 nm")
         pcell = self.layout.create_cell(model, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
         self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(dbu(x), dbu(y))))
         return Device(pcell, self.layout, x, y, w / ng)
@@ -261,7 +348,7 @@ def draw_half(sheet):
             to_rail(sheet, column["n"], LATCH_VSSD_Y)
 
     # Inverter outputs: drain buses joined across the channel
-    for name in ("l", "t", "1", "2", "3", "4"):
+    for name in ("l", "t", "1", "2", "3", "4", "5"):
         column = points[name]
         out = column["out"]
         bus(sheet, column["p"].drains(), p_bus)
@@ -277,8 +364,12 @@ def draw_half(sheet):
         bus(sheet, points["l"][row].drains() + [passing.strips[0]], y, [points["l"]["out"]])
         bus(sheet, [passing.strips[1]] + points["t"][row].drains(), y, [points["t"]["out"]])
 
+    # Buffer input from the other latch node, which the weak latch inverter's gate carries
+    sheet.via(1, points["1"]["pad"], CHANNEL[0], None, None)
+    sheet.hline("m2", points["l"]["pad"], points["1"]["pad"], CHANNEL[0], 0.3)
+
     # Buffer chain, one hop on the lowest track per stage
-    for source, target in (("l", "1"), ("1", "2"), ("2", "3"), ("3", "4")):
+    for source, target in (("1", "2"), ("2", "3"), ("3", "4"), ("4", "5")):
         start, end = points[source]["out"], points[target]["pad"]
         sheet.via(2, start, CHANNEL[0], None, None)
         sheet.via(1, end, CHANNEL[0], None, None)
@@ -297,21 +388,33 @@ def draw_half(sheet):
     sheet.rect("poly", switch.gates[0][0], switch.top + 0.18, switch.gates[-1][1], switch.top + 0.58)
     for left, right in switch.gates:
         sheet.centred("cont", (left + right) / 2, strap_y, 0.16, 0.16)
-    sheet.rect("m1", switch.gates[0][0], strap_y - 0.1, switch.gates[-1][1], strap_y + 0.1)
-    gate = points["4"]["out"]
+    gate = points["5"]["out"]
+    sheet.rect("m1", switch.gates[0][0], strap_y - 0.1, max(switch.gates[-1][1], gate), strap_y + 0.1)
     sheet.vline("m3", gate, strap_y, n_bus)
     sheet.stack(gate, strap_y, 1, 3)
-    common_y = SWITCH_Y + 7.0
-    drain_y = SWITCH_Y + 3.0
-    bus(sheet, switch.sources(), common_y, [0])
+    common_y = SWITCH_Y + 0.7 * (SWITCH_TOP - SWITCH_Y)
+    drain_y = SWITCH_Y + 0.3 * (SWITCH_TOP - SWITCH_Y)
+    island = RESERVOIR[0] / 2 + 1.4
+    bus(sheet, switch.sources(), common_y, [0, island])
     bus(sheet, switch.drains(), drain_y)
     out_tap = switch.drains()[-1]
     sheet.stack(out_tap, drain_y, 2, 4)
 
+    # Well tie beside the switch, because the vdda rail alone is too far from its top end.
+    # It keeps the nBuLay space of 1.5 um from the rail's last tie.
+    tie_x = max(switch.right + 1.0, TIES[-1] + 3.0)
+    sheet.tap("ntap1", tie_x, VDDA_Y - 0.5, 1.0, SWITCH_TOP - 0.3 - (VDDA_Y - 0.5))
+
+    # Common node up to the reservoir's top plate, through an island of Metal5 beside the bottom plate
+    sheet.stack(island, common_y, 2, 5)
+    sheet.centred("m5", island, common_y, 1.0, 1.0)
+    sheet.centred("topvia1", island, common_y, 0.42, 0.42)
+    sheet.rect("tm1", RESERVOIR[0] / 2 - 1.5, common_y - 0.82, island + 0.82, common_y + 0.82)
+
     return {"gate": gate, "clock": points["p"]["pad"], "node": points["l"]["out"],
             "node_gate": points["l"]["pad"], "master": points["t"]["pad"],
             "out_tap": out_tap, "out_y": drain_y, "common_y": common_y,
-            "edge": max(cursor, switch.right)}
+            "edge": max(cursor + 0.6, tie_x + 1.6, island + 1.7)}
 
 
 def master_positions(layout):
@@ -432,11 +535,11 @@ def draw_cell(layout):
     sheet = Sheet(layout, cell)
     cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(0, 0)))
     cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
-    pitch = 2 * round(half["edge"] + 0.6, 1)
+    pitch = math.ceil(half["edge"] * 10 - 1e-6) / 5
     edge = pitch / 2
 
     # Wells, rails and the clock spine across the whole pitch, so that neighbours abut
-    sheet.rect("nwell", -edge, 5.2, edge, SWITCH_Y + 10.35)
+    sheet.rect("nwell", -edge, 5.2, edge, SWITCH_TOP + 0.35)
     sheet.rect("nwell", -edge, LATCH_P_BOTTOM - 0.4, edge, MASTER_P_TOP + 0.35)
     sheet.rect("m1", -edge, VDDA_Y - 0.5, edge, VDDA_Y + 0.5)
     sheet.rect("m1", -edge, VDDD_Y - 0.5, edge, VDDD_Y + 0.5)
@@ -454,8 +557,7 @@ def draw_cell(layout):
         sheet.via(1, x, MASTER_VSSD_Y)
 
     # Substrate and well ties under the rails
-    for k in range(-3, 3):
-        x = 6.0 * k + 2.6
+    for x in TIES:
         sheet.tap("ptap1", x, LATCH_VSSD_Y - 0.39, 0.78, 0.78)
         sheet.tap("ptap1", x, MASTER_VSSD_Y - 0.39, 0.78, 0.78)
         sheet.tap("ntap1", x, VDDD_Y - 0.5, 1.0, 1.0)
@@ -494,16 +596,12 @@ def draw_cell(layout):
     sheet.vline("m4", half["out_tap"], half["out_y"], OUTB_Y)
     sheet.via(3, half["out_tap"], OUTB_Y)
 
-    # Common-node reservoir: top plate to the common node, bottom plate to vdda
+    # Common node down to its pin, and the reservoir with its bottom plate on vdda
+    sheet.stack(0, half["common_y"], 2, 4)
+    sheet.vline("m4", 0, half["common_y"], 0)
     width, length = RESERVOIR
     reservoir = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
     cell.insert(db.CellInstArray(reservoir.cell_index(), db.Trans(dbu(-width / 2), dbu(RESERVOIR_Y))))
-    sheet.stack(0, half["common_y"], 2, 4)
-    sheet.vline("m4", 0, half["common_y"], 0)
-    sheet.via(4, 0, ISLAND_Y)
-    sheet.centred("m5", 0, ISLAND_Y, 1.0, 1.0)
-    sheet.centred("topvia1", 0, ISLAND_Y, 0.42, 0.42)
-    sheet.rect("tm1", -0.82, ISLAND_Y - 0.7, 0.82, RESERVOIR_Y + 1.5)
     for x in (-8.5, -5.0, 5.0, 8.5):
         sheet.stack(x, VDDA_Y, 1, 5)
 
