@@ -256,8 +256,8 @@ must make its row fail, or the sign-off run fails.
        in the layout script, as in the older latch (R12)
      - ``skew``, on the redrawn and extracted slice
    * - ``fault_latch_node_wire``
-     - One complement latch-node wire of the slice drawn longer than its true
-       twin (R11)
+     - The first buffer node of the complement path (``b1``) in one cell of
+       the slice drawn longer than its true twin (R11)
      - ``skew`` of ``signoff/kd_msb_slice.toml``
    * - ``fault_decoder_off_by_one``
      - The middle thermometer of ``rtl/kd_decoder.sv`` one code off
