@@ -22,20 +22,20 @@ xclock clk cks cksb ckm ckmb ckl cklb vddd 0 kd_clkdrv
 * Load the rest of the clock tree with the gates that its cells hang on it: per cell the
 * local slave clock inverter on ckb, and the local clock inverter and master gates on ck.
 * The slice spine is wiring and stays an estimate.
-xpin_cksb_n 0 cksb 0 0 sg13_lv_nmos w=3.6u l=0.13u ng=6 $ slave clock inverters of 6 cells
-xpin_cksb_p vddd cksb vddd vddd sg13_lv_pmos w=7.2u l=0.13u ng=6
+xpin_cksb_n 0 cksb 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=6 $ slave clock inverters of 6 cells
+xpin_cksb_p vddd cksb vddd vddd sg13_lv_pmos w=10.8u l=0.13u ng=6
 xpin_cks_n 0 cks 0 0 sg13_lv_nmos w=5.52u l=0.13u ng=6 $ master clock gates of 6 cells
 xpin_cks_p vddd cks vddd vddd sg13_lv_pmos w=6.84u l=0.13u ng=6
-xpin_ckmb_n 0 ckmb 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 $ slave clock inverters of 15 cells
-xpin_ckmb_p vddd ckmb vddd vddd sg13_lv_pmos w=18u l=0.13u ng=15
+xpin_ckmb_n 0 ckmb 0 0 sg13_lv_nmos w=13.5u l=0.13u ng=15 $ slave clock inverters of 15 cells
+xpin_ckmb_p vddd ckmb vddd vddd sg13_lv_pmos w=27u l=0.13u ng=15
 xpin_ckm_n 0 ckm 0 0 sg13_lv_nmos w=13.8u l=0.13u ng=15 $ master clock gates of 15 cells
 xpin_ckm_p vddd ckm vddd vddd sg13_lv_pmos w=17.1u l=0.13u ng=15
-xpin_cklb_n 0 cklb 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=3 $ slave clock inverters of 3 cells
-xpin_cklb_p vddd cklb vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=3
+xpin_cklb_n 0 cklb 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=3 $ slave clock inverters of 3 cells
+xpin_cklb_p vddd cklb vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=3
 xpin_ckl_n 0 ckl 0 0 sg13_lv_nmos w=2.76u l=0.13u ng=3 $ master clock gates of 3 cells
 xpin_ckl_p vddd ckl vddd vddd sg13_lv_pmos w=3.42u l=0.13u ng=3
-xspine_cks cks 0 cparasitic c=30f $ 150 um slice spine
-xspine_cksb cksb 0 cparasitic c=30f $ 150 um slice spine
+xspine_cks cks 0 cparasitic c=52f $ 440 um slice spine
+xspine_cksb cksb 0 cparasitic c=52f $ 440 um slice spine
 
 * bias and sources
 xref vdda 0 vref vrg vbp rep kd_refamp

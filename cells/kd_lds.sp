@@ -81,16 +81,16 @@ xa4_n_0 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xa4_n_1 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xa4_n_2 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xa4_n_3 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xa5_p_0 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2 $ trim: centres rise against fall at the switch gate
-xa5_p_1 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_2 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_3 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_4 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_5 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_6 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_7 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_8 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xa5_p_9 ga a4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
+xa5_p_0 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2 $ trim: centres rise against fall at the switch gate
+xa5_p_1 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_2 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_3 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_4 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_5 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_6 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_7 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_8 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xa5_p_9 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
 xa5_n_0 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1 $ 2 pF of switch gate at about stage 4's effort
 xa5_n_1 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
 xa5_n_2 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
@@ -133,16 +133,16 @@ xb4_n_0 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xb4_n_1 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xb4_n_2 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
 xb4_n_3 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xb5_p_0 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_1 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_2 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_3 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_4 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_5 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_6 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_7 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_8 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
-xb5_p_9 gb b4 vddd vddd sg13_lv_pmos w=11.4u l=0.13u ng=2
+xb5_p_0 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_1 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_2 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_3 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_4 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_5 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_6 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_7 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_8 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
+xb5_p_9 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
 xb5_n_0 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
 xb5_n_1 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
 xb5_n_2 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
