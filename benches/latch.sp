@@ -61,8 +61,8 @@ coutb outb 0 2p
 * Guess the rest of the cell from that state: clocks at rest, true and complement, and
 * the buffers that follow the latch nodes
 .nodeset v(xcell.ckn)={vdd} v(xcell.ckbn)=0 v(xcell.ckbd)={vdd} v(xcell.mf)=0
-+ v(xcell.xa)={vdd} v(xcell.xb)=0 v(xcell.a1)=0 v(xcell.a2)={vdd} v(xcell.a3)=0 v(ga)={vdd}
-+ v(xcell.b1)={vdd} v(xcell.b2)=0 v(xcell.b3)={vdd} v(gb)=0
++ v(xcell.xa)={vdd} v(xcell.xb)=0 v(xcell.a1)={vdd} v(xcell.a2)=0 v(xcell.a3)={vdd} v(xcell.a4)=0 v(ga)={vdd}
++ v(xcell.b1)=0 v(xcell.b2)={vdd} v(xcell.b3)=0 v(xcell.b4)={vdd} v(gb)=0
 
 * Guess the clock driver at rest and the bias, so that Newton reaches the operating point
 * without stepping

@@ -78,19 +78,19 @@ coutb outb 0 2p
 * Guess the rest of every cell from that state: clocks at rest, true and complement, and
 * the buffers that follow the latch nodes
 .nodeset v(xslice.xl0.ckn)={vdd} v(xslice.xl0.ckbn)=0 v(xslice.xl0.ckbd)={vdd} v(xslice.xl0.mf)=0 v(xslice.xl0.xa)={vdd} v(xslice.xl0.xb)=0
-+ v(xslice.xl0.a1)=0 v(xslice.xl0.a2)={vdd} v(xslice.xl0.a3)=0 v(xslice.ga0)={vdd} v(xslice.xl0.b1)={vdd} v(xslice.xl0.b2)=0 v(xslice.xl0.b3)={vdd} v(xslice.gb0)=0
++ v(xslice.xl0.a1)={vdd} v(xslice.xl0.a2)=0 v(xslice.xl0.a3)={vdd} v(xslice.xl0.a4)=0 v(xslice.ga0)={vdd} v(xslice.xl0.b1)=0 v(xslice.xl0.b2)={vdd} v(xslice.xl0.b3)=0 v(xslice.xl0.b4)={vdd} v(xslice.gb0)=0
 + v(xslice.xl1.ckn)={vdd} v(xslice.xl1.ckbn)=0 v(xslice.xl1.ckbd)={vdd} v(xslice.xl1.mf)={vdd} v(xslice.xl1.xa)=0 v(xslice.xl1.xb)={vdd}
-+ v(xslice.xl1.a1)={vdd} v(xslice.xl1.a2)=0 v(xslice.xl1.a3)={vdd} v(xslice.ga1)=0 v(xslice.xl1.b1)=0 v(xslice.xl1.b2)={vdd} v(xslice.xl1.b3)=0 v(xslice.gb1)={vdd}
++ v(xslice.xl1.a1)=0 v(xslice.xl1.a2)={vdd} v(xslice.xl1.a3)=0 v(xslice.xl1.a4)={vdd} v(xslice.ga1)=0 v(xslice.xl1.b1)={vdd} v(xslice.xl1.b2)=0 v(xslice.xl1.b3)={vdd} v(xslice.xl1.b4)=0 v(xslice.gb1)={vdd}
 + v(xslice.xl2.ckn)={vdd} v(xslice.xl2.ckbn)=0 v(xslice.xl2.ckbd)={vdd} v(xslice.xl2.mf)=0 v(xslice.xl2.xa)={vdd} v(xslice.xl2.xb)=0
-+ v(xslice.xl2.a1)=0 v(xslice.xl2.a2)={vdd} v(xslice.xl2.a3)=0 v(xslice.ga2)={vdd} v(xslice.xl2.b1)={vdd} v(xslice.xl2.b2)=0 v(xslice.xl2.b3)={vdd} v(xslice.gb2)=0
++ v(xslice.xl2.a1)={vdd} v(xslice.xl2.a2)=0 v(xslice.xl2.a3)={vdd} v(xslice.xl2.a4)=0 v(xslice.ga2)={vdd} v(xslice.xl2.b1)=0 v(xslice.xl2.b2)={vdd} v(xslice.xl2.b3)=0 v(xslice.xl2.b4)={vdd} v(xslice.gb2)=0
 + v(xslice.xl3.ckn)={vdd} v(xslice.xl3.ckbn)=0 v(xslice.xl3.ckbd)={vdd} v(xslice.xl3.mf)={vdd} v(xslice.xl3.xa)=0 v(xslice.xl3.xb)={vdd}
-+ v(xslice.xl3.a1)={vdd} v(xslice.xl3.a2)=0 v(xslice.xl3.a3)={vdd} v(xslice.ga3)=0 v(xslice.xl3.b1)=0 v(xslice.xl3.b2)={vdd} v(xslice.xl3.b3)=0 v(xslice.gb3)={vdd}
++ v(xslice.xl3.a1)=0 v(xslice.xl3.a2)={vdd} v(xslice.xl3.a3)=0 v(xslice.xl3.a4)={vdd} v(xslice.ga3)=0 v(xslice.xl3.b1)={vdd} v(xslice.xl3.b2)=0 v(xslice.xl3.b3)={vdd} v(xslice.xl3.b4)=0 v(xslice.gb3)={vdd}
 + v(xslice.xl4.ckn)={vdd} v(xslice.xl4.ckbn)=0 v(xslice.xl4.ckbd)={vdd} v(xslice.xl4.mf)=0 v(xslice.xl4.xa)={vdd} v(xslice.xl4.xb)=0
-+ v(xslice.xl4.a1)=0 v(xslice.xl4.a2)={vdd} v(xslice.xl4.a3)=0 v(xslice.ga4)={vdd} v(xslice.xl4.b1)={vdd} v(xslice.xl4.b2)=0 v(xslice.xl4.b3)={vdd} v(xslice.gb4)=0
++ v(xslice.xl4.a1)={vdd} v(xslice.xl4.a2)=0 v(xslice.xl4.a3)={vdd} v(xslice.xl4.a4)=0 v(xslice.ga4)={vdd} v(xslice.xl4.b1)=0 v(xslice.xl4.b2)={vdd} v(xslice.xl4.b3)=0 v(xslice.xl4.b4)={vdd} v(xslice.gb4)=0
 + v(xslice.xl5.ckn)={vdd} v(xslice.xl5.ckbn)=0 v(xslice.xl5.ckbd)={vdd} v(xslice.xl5.mf)={vdd} v(xslice.xl5.xa)=0 v(xslice.xl5.xb)={vdd}
-+ v(xslice.xl5.a1)={vdd} v(xslice.xl5.a2)=0 v(xslice.xl5.a3)={vdd} v(xslice.ga5)=0 v(xslice.xl5.b1)=0 v(xslice.xl5.b2)={vdd} v(xslice.xl5.b3)=0 v(xslice.gb5)={vdd}
++ v(xslice.xl5.a1)=0 v(xslice.xl5.a2)={vdd} v(xslice.xl5.a3)=0 v(xslice.xl5.a4)={vdd} v(xslice.ga5)=0 v(xslice.xl5.b1)={vdd} v(xslice.xl5.b2)=0 v(xslice.xl5.b3)={vdd} v(xslice.xl5.b4)=0 v(xslice.gb5)={vdd}
 + v(xslice.xl6.ckn)={vdd} v(xslice.xl6.ckbn)=0 v(xslice.xl6.ckbd)={vdd} v(xslice.xl6.mf)=0 v(xslice.xl6.xa)={vdd} v(xslice.xl6.xb)=0
-+ v(xslice.xl6.a1)=0 v(xslice.xl6.a2)={vdd} v(xslice.xl6.a3)=0 v(xslice.ga6)={vdd} v(xslice.xl6.b1)={vdd} v(xslice.xl6.b2)=0 v(xslice.xl6.b3)={vdd} v(xslice.gb6)=0
++ v(xslice.xl6.a1)={vdd} v(xslice.xl6.a2)=0 v(xslice.xl6.a3)={vdd} v(xslice.xl6.a4)=0 v(xslice.ga6)={vdd} v(xslice.xl6.b1)=0 v(xslice.xl6.b2)={vdd} v(xslice.xl6.b3)=0 v(xslice.xl6.b4)={vdd} v(xslice.gb6)=0
 
 * Guess the clock driver at rest and the bias, so that Newton reaches the operating point
 * without stepping

@@ -42,25 +42,30 @@ xla_n qa qb vssd vssd sg13_lv_nmos w=0.45u l=0.13u ng=1 $ as strong as xla_p, so
 xlb_p qb qa vddd vddd sg13_lv_pmos w=1.05u l=0.13u ng=1 $ mirror of xla_p
 xlb_n qb qa vssd vssd sg13_lv_nmos w=0.45u l=0.13u ng=1 $ mirror of xla_n
 
-* buffer to ga
-* Every stage has P/N = 2 and tapers by about 3, so rise and fall differences of
-* neighbouring stages cancel in pairs.
-xa1_p a1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xa1_n a1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xa2_p a2 a1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
-xa2_n a2 a1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
-xa3_p a3 a2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
-xa3_n a3 a2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
-xa4_p ga a3 vddd vddd sg13_lv_pmos w=50.4u l=0.13u ng=8 $ centres the rise-to-fall skew between the sf and fs crossings
-xa4_n ga a3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4 $ 40 ps 20-80 % edges on the switch gate
+* buffer to ga, from the complement node
+* Five stages from the opposite latch node, so each gate's path has three PMOS-driven and
+* three NMOS-driven edges, the latch node's own included, and the rise-to-fall balance no
+* longer follows the NMOS-to-PMOS ratio of the corner. The stages taper by about 2.4.
+xa1_p a1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
+xa1_n a1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
+xa2_p a2 a1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
+xa2_n a2 a1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
+xa3_p a3 a2 vddd vddd sg13_lv_pmos w=11u l=0.13u ng=2
+xa3_n a3 a2 vssd vssd sg13_lv_nmos w=5u l=0.13u ng=1
+xa4_p a4 a3 vddd vddd sg13_lv_pmos w=27u l=0.13u ng=4
+xa4_n a4 a3 vssd vssd sg13_lv_nmos w=12u l=0.13u ng=2
+xa5_p ga a4 vddd vddd sg13_lv_pmos w=66u l=0.13u ng=10 $ trim: centres rise against fall at the switch gate
+xa5_n ga a4 vssd vssd sg13_lv_nmos w=28u l=0.13u ng=4 $ drives 2 pF of switch gate
 
-* buffer to gb, identical
-xb1_p b1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xb1_n b1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xb2_p b2 b1 vddd vddd sg13_lv_pmos w=5.4u l=0.13u ng=1
-xb2_n b2 b1 vssd vssd sg13_lv_nmos w=2.7u l=0.13u ng=1
-xb3_p b3 b2 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=2
-xb3_n b3 b2 vssd vssd sg13_lv_nmos w=8u l=0.13u ng=2
-xb4_p gb b3 vddd vddd sg13_lv_pmos w=50.4u l=0.13u ng=8
-xb4_n gb b3 vssd vssd sg13_lv_nmos w=22u l=0.13u ng=4
+* buffer to gb, from the true node, identical
+xb1_p b1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
+xb1_n b1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
+xb2_p b2 b1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
+xb2_n b2 b1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
+xb3_p b3 b2 vddd vddd sg13_lv_pmos w=11u l=0.13u ng=2
+xb3_n b3 b2 vssd vssd sg13_lv_nmos w=5u l=0.13u ng=1
+xb4_p b4 b3 vddd vddd sg13_lv_pmos w=27u l=0.13u ng=4
+xb4_n b4 b3 vssd vssd sg13_lv_nmos w=12u l=0.13u ng=2
+xb5_p gb b4 vddd vddd sg13_lv_pmos w=66u l=0.13u ng=10
+xb5_n gb b4 vssd vssd sg13_lv_nmos w=28u l=0.13u ng=4
 .ends kd_lds
