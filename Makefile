@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 NGSPICE ?= ngspice
+RUN_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/kd_decoder_cosim.so
@@ -75,6 +76,41 @@ startup-r4:
 		|| { echo "startup-r4: the patched copy did not miss the startup row"; exit 1; }
 	@echo "startup-r4: the patched copy misses the startup row, runs in $(R4_COPY)/build/signoff"
 
+# The published cell's NMOS pass gates in a copy under build/, against the product's
+# transmission gates, all on the schematic. The product's skew and nominal latch run from
+# this tree, and CI runs its 200 samples. A simulation may miss rows, so its status is
+# ignored, and the summary fails on any missing figure instead.
+PUBLISHED_COPY := build/published-latch
+PUBLISHED_RUNS := $(abspath build/published-latch-runs)
+PUBLISHED_PATCH := tests/patches/published_nmos_pass_gates.patch
+PUBLISHED_SKEW_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SAMPLES ?= 200
+JOBS ?= 2
+
+.PHONY: published-latch
+published-latch: SHELL := /bin/bash
+published-latch: .SHELLFLAGS := -o pipefail -c
+published-latch:
+	rm -rf $(PUBLISHED_COPY) $(PUBLISHED_RUNS)
+	mkdir -p $(PUBLISHED_COPY) $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product
+	rsync -a --exclude /build --exclude /.git ./ $(PUBLISHED_COPY)/
+	cd $(PUBLISHED_COPY) && patch -p1 < $(PUBLISHED_PATCH)
+	-cd $(PUBLISHED_COPY) && signoff sim signoff/kedrin.toml latch --corner ss_cold,ss_hot \
+		--samples $(SAMPLES) -j $(JOBS) --out $(PUBLISHED_RUNS)/published/latch \
+		| tee $(PUBLISHED_RUNS)/published/latch.log
+	-cd $(PUBLISHED_COPY) && signoff sim crossings/crossings.toml latch --corner sf_cold,sf_hot \
+		--samples 0 -j $(JOBS) --out $(PUBLISHED_RUNS)/published/crossings \
+		| tee $(PUBLISHED_RUNS)/published/crossings.log
+	-cd $(PUBLISHED_COPY) && signoff sim signoff/kedrin.toml skew --corner $(PUBLISHED_SKEW_CORNERS) \
+		--schematic -j $(JOBS) --out $(PUBLISHED_RUNS)/published/skew \
+		| tee $(PUBLISHED_RUNS)/published/skew.log
+	-signoff sim crossings/crossings.toml latch --corner sf_cold,sf_hot --samples 0 -j $(JOBS) \
+		--out $(PUBLISHED_RUNS)/product/crossings | tee $(PUBLISHED_RUNS)/product/crossings.log
+	-signoff sim signoff/kedrin.toml skew --corner $(PUBLISHED_SKEW_CORNERS) --schematic -j $(JOBS) \
+		--out $(PUBLISHED_RUNS)/product/skew | tee $(PUBLISHED_RUNS)/product/skew.log
+	$(PYTHON) -m kedrin.published_latch $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product \
+		--samples $(SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
+
 # The MSB slice is drawn by a klayout.db script with the kit's PCells. The GDS stays in
 # build/, and the picture in doc/plots is redrawn from it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -123,7 +159,6 @@ MODEL_RECORDS := build/records
 MODEL_RUN := $(MODEL_RECORDS)/model
 LINEARITY_RUN ?=
 LINEARITY_FRESH := $(MODEL_RECORDS)/linearity
-MODEL_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 .PHONY: model-records
 model-records: SHELL := /bin/bash
@@ -138,7 +173,7 @@ endif
 		--transistors $(or $(LINEARITY_RUN),$(LINEARITY_FRESH)/spec/linearity) \
 		| tee $(MODEL_RECORDS)/mismatch.log
 	$(PYTHON) -m kedrin.model.records frequency $(MODEL_RUN)/spec/model/tt/model_parameters.json \
-		--plot doc/plots/model_sfdr_frequency.png --source "Model bench run of $(MODEL_COMMIT)." \
+		--plot doc/plots/model_sfdr_frequency.png --source "Model bench run of $(RUN_COMMIT)." \
 		| tee $(MODEL_RECORDS)/frequency.log
 
 # The model bench at tt on a copy under build/ with the fifteen-unit MSB cell planted.

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kedrin.measure.io import read_wrdata, write_code_vectors
+from kedrin.measure.io import read_figures, read_wrdata, write_code_vectors
 
 HEADER = " time            v(iouta)        v(ioutb)\n"
 ROWS = (" 0.00000000e+00  1.00000000e-01  2.00000000e-01\n"
@@ -92,3 +92,16 @@ def test_code_vectors_format(tmp_path):
 def test_code_vectors_reject_bad_input(tmp_path, codes, period, first, release):
     with pytest.raises(ValueError):
         write_code_vectors(str(tmp_path / "codes.vec"), codes, period, first, release)
+
+
+def test_figures_in_order(tmp_path):
+    log = write(tmp_path, "latch: 4 write phases\nfailed_writes = 0\nrise_margin_mv = 231.5\n", "post.log")
+    assert read_figures(log) == [("failed_writes", 0.0), ("rise_margin_mv", 231.5)]
+
+
+@pytest.mark.parametrize("text", ["failed_writes = none\n", None])
+def test_figures_garbled_or_missing(tmp_path, text):
+    log = write(tmp_path, text, "post.log") if text else str(tmp_path / "post.log")
+    with pytest.raises(ValueError):
+        read_figures(log)
+

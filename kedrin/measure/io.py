@@ -1,6 +1,7 @@
 """Readers for simulator output files."""
 
 import os
+import re
 
 import numpy as np
 
@@ -93,3 +94,18 @@ def write_code_vectors(path, codes, period, first, reset_release=None, bits=10):
         lines.append(f"{time:.9e} {reset}s {states}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def read_figures(path):
+    """Every 'name = number' line of a bench log, in order, as (name, value) pairs."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    with open(path) as handle:
+        found = re.findall(r"^(\w+) = (\S+)$", handle.read(), re.MULTILINE)
+    figures = []
+    for name, text in found:
+        try:
+            figures.append((name, float(text)))
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {text} is not a number") from None
+    return figures

@@ -11,6 +11,7 @@ import numpy as np
 
 from kedrin import sine
 from kedrin.benches.linearity import DNL_LIMIT, INL_LIMIT
+from kedrin.measure.io import read_figures
 from kedrin.measure.linearity import dnl_inl, worst
 from kedrin.measure.spectrum import ideal_codes, tone_figures
 from kedrin.model.bench import load
@@ -281,18 +282,8 @@ def draw_frequency_plot(rows, top, path, caption):
 
 
 def logged_figures(path):
-    """Every 'name = number' line of a bench log."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} is missing")
-    with open(path) as handle:
-        found = re.findall(r"^(\w+) = (\S+)$", handle.read(), re.MULTILINE)
-    figures = {}
-    for name, value in found:
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {value} is not a number") from None
-    return figures
+    """Every 'name = number' line of a bench log, the last where a name repeats."""
+    return dict(read_figures(path))
 
 
 def fault_comparison(clean_path, faulted_path):

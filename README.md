@@ -130,13 +130,14 @@ make sine     # the whole DAC plays the sine at typical, prints its figures, wri
 make check    # the tests, then signoff run on every configuration in signoff/
 ```
 
-Three more targets are run by hand and their results recorded, because they
+More targets are run by hand and their results recorded, because they
 take too long or prove a point once:
 
 ```
 make layout       # draws the MSB slice into build/layout/kd_msb_slice.gds and redraws its picture
 make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
 make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
+make published-latch   # the published cell's NMOS pass gates in a copy, against the transmission gates (doc/datasheet.rst)
 make flow         # the decoder through the stock OpenROAD flow into build/flow (doc/flow.rst)
 make plots RUN=build/signoff/kedrin/spec   # redraws the datasheet's plots from a sign-off run
 make model-records   # the model's 1000-sample linearity and SFDR against tone frequency (doc/model.rst)
