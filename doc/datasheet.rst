@@ -609,27 +609,6 @@ changed or added, and why.
        on the latch nodes.
      - ``doc/layout.rst``, ``doc/failures/slice_latch_node_load.rst``
 
-Kedrin does not use NMOS-only pass gates, so its sign-off does not show
-whether they still write the latch at 1.08 V. The notes in ``doc/failures/``
-record no latch-bench run of an NMOS-only latch at 1.08 V over 200 samples.
-What they record of the NMOS-only cell is its skew (above), a rising latch
-node that reached 0.47 V within 40 ps and then crept towards 0.8 V at tt
-(``lds_buffer_threshold.rst``), and 16.0 ps of skew at tt with the first
-drawing of the slice extracted (``slice_latch_node_load.rst``). The note on
-the latch bench's source (``latch_bench_real_source.rst``) was written when
-the cell wrote through NMOS pass gates of 1.6 by 0.4 µm (commit ``54508da``).
-It records a rising-node margin of 181 mV in its runs at ss_cold, sample 1,
-and no count of failed writes. The README at commit ``680a46b``
-records the sign-off run of commit ``edcb901`` with those NMOS gates. It gave
-no failed write in 200 samples at ss_hot or at ss_cold, but its latch bench
-fed the switch from an ideal source (design review F4), and its rising-node
-margins were not recorded.
-
-The transmission-gate latch, fed from the array's MSB cell and its bias,
-gave no failed write in any of the 200 samples at ss_cold or at ss_hot in the
-CI run. The smallest rising-node margin over the 200 samples was 299.8 mV at
-ss_cold and 321.1 mV at ss_hot.
-
 The crossings (``doc/crossings.rst``) pair process, supply, temperature and
 rppd in the ways that the sign-off corners leave out. With the final cells
 and the slice extracted, the 52 µm final buffer missed the skew row at sf_cold
@@ -639,6 +618,86 @@ NMOS moves it early. With the final PMOS narrowed to 50.4 µm, the seven
 crossings gave 0.99 to 4.77 ps and no failed latch write. That latch run took
 the nominal sample only. The common-node rise was above the plan's 50 mV at
 every crossing (74.3 to 98.2 mV in the first crossing run).
+
+NMOS pass gates at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+NMOS pass gates still write Kedrin's latch at 1.08 V, with no failed write
+in any of 200 mismatch samples at ss_cold or at ss_hot and at least 208.1 mV
+of rising-node margin, but they skew the switch gates by 21.4 to 57.8 ps.
+
+``make published-latch`` applies ``tests/patches/published_nmos_pass_gates.patch``
+to a copy of the project and runs the ``latch`` and ``skew`` benches there
+and on the product cell. The patch replaces each slave transmission gate
+with one NMOS pass gate of 2.4 by 0.4 µm on ``ckbd``. The width is that of
+the transmission gate's NMOS half, and the long channel lets the rising node
+pass the first buffer stage's threshold through the pass gate alone (design
+review R2). It is a comparison of the published cell, and nothing in the
+product applies it.
+
+Every figure below comes from one run of ``make published-latch`` on commit
+``bda48a6``, on the schematic, with the cell of five buffer stages, except
+the transmission gates' 200-sample rows. The target leaves those to CI, so
+they come from the CI run of commit ``208bc49``, whose cell had four buffer
+stages and the same write path. The run took 35.5 minutes with
+``JOBS=2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - NMOS pass gates
+     - Transmission gates
+   * - Samples with a failed write, of 200 at ss_cold
+     - 0
+     - 0 (CI)
+   * - Samples with a failed write, of 200 at ss_hot
+     - 0
+     - 0 (CI)
+   * - Smallest rising-node margin over 200 samples at ss_cold (mV)
+     - 208.1 (sample 122)
+     - 299.8 (CI, sample 79)
+   * - Smallest rising-node margin over 200 samples at ss_hot (mV)
+     - 259.4 (sample 121)
+     - 321.1 (CI, sample 79)
+   * - Rising-node margin at sf_cold, nominal (mV)
+     - 314.2
+     - 334.1
+   * - Rising-node margin at sf_hot, nominal (mV)
+     - 356.7
+     - 350.1
+   * - Skew at tt (ps)
+     - 33.29
+     - 3.85
+   * - Skew at ss_hot (ps)
+     - 52.91
+     - 9.34
+   * - Skew at ss_cold (ps)
+     - 57.75
+     - 8.73
+   * - Skew at ff_cold (ps)
+     - 21.39
+     - 1.74
+
+No write failed at the sf crossings either. With NMOS pass gates the rising
+switch gate crosses early on both data edges, because it follows the latch
+node that the NMOS pulls down, while the other gate waits for the rising
+latch node to climb through the source follower. Kedrin therefore keeps the
+transmission gates. The transmission gates' skew in this table is that of
+the five-stage buffer on the schematic, and the skew row is judged on the
+extracted slice (`Performance`_).
+
+Earlier records of the NMOS-only cell agree. Its rising latch node reached
+0.47 V within 40 ps and then crept towards 0.8 V at tt
+(``doc/failures/lds_buffer_threshold.rst``), and it gave 16.0 ps of skew at
+tt with the first drawing of the slice extracted
+(``doc/failures/slice_latch_node_load.rst``). With pass gates of 1.6 by
+0.4 µm (commit ``54508da``) the latch bench gave a rising-node margin of
+181 mV at ss_cold, sample 1 (``doc/failures/latch_bench_real_source.rst``),
+and the sign-off run of commit ``edcb901`` gave no failed write in 200
+samples at either slow corner, with the switch fed from an ideal source
+(design review F4).
 
 Noise
 -----
