@@ -84,8 +84,8 @@ PUBLISHED_COPY := build/published-latch
 PUBLISHED_RUNS := $(abspath build/published-latch-runs)
 PUBLISHED_PATCH := tests/patches/published_nmos_pass_gates.patch
 PUBLISHED_SKEW_CORNERS := tt,ss_hot,ss_cold,ff_cold
-SAMPLES ?= 200
-JOBS ?= 2
+PUBLISHED_SAMPLES ?= 200
+PUBLISHED_JOBS ?= 2
 
 .PHONY: published-latch
 published-latch: SHELL := /bin/bash
@@ -96,20 +96,20 @@ published-latch:
 	rsync -a --exclude /build --exclude /.git ./ $(PUBLISHED_COPY)/
 	cd $(PUBLISHED_COPY) && patch -p1 < $(PUBLISHED_PATCH)
 	-cd $(PUBLISHED_COPY) && signoff sim signoff/kedrin.toml latch --corner ss_cold,ss_hot \
-		--samples $(SAMPLES) -j $(JOBS) --out $(PUBLISHED_RUNS)/published/latch \
+		--samples $(PUBLISHED_SAMPLES) -j $(PUBLISHED_JOBS) --out $(PUBLISHED_RUNS)/published/latch \
 		| tee $(PUBLISHED_RUNS)/published/latch.log
 	-cd $(PUBLISHED_COPY) && signoff sim crossings/crossings.toml latch --corner sf_cold,sf_hot \
-		--samples 0 -j $(JOBS) --out $(PUBLISHED_RUNS)/published/crossings \
+		--samples 0 -j $(PUBLISHED_JOBS) --out $(PUBLISHED_RUNS)/published/crossings \
 		| tee $(PUBLISHED_RUNS)/published/crossings.log
 	-cd $(PUBLISHED_COPY) && signoff sim signoff/kedrin.toml skew --corner $(PUBLISHED_SKEW_CORNERS) \
-		--schematic -j $(JOBS) --out $(PUBLISHED_RUNS)/published/skew \
+		--schematic -j $(PUBLISHED_JOBS) --out $(PUBLISHED_RUNS)/published/skew \
 		| tee $(PUBLISHED_RUNS)/published/skew.log
-	-signoff sim crossings/crossings.toml latch --corner sf_cold,sf_hot --samples 0 -j $(JOBS) \
+	-signoff sim crossings/crossings.toml latch --corner sf_cold,sf_hot --samples 0 -j $(PUBLISHED_JOBS) \
 		--out $(PUBLISHED_RUNS)/product/crossings | tee $(PUBLISHED_RUNS)/product/crossings.log
-	-signoff sim signoff/kedrin.toml skew --corner $(PUBLISHED_SKEW_CORNERS) --schematic -j $(JOBS) \
+	-signoff sim signoff/kedrin.toml skew --corner $(PUBLISHED_SKEW_CORNERS) --schematic -j $(PUBLISHED_JOBS) \
 		--out $(PUBLISHED_RUNS)/product/skew | tee $(PUBLISHED_RUNS)/product/skew.log
 	$(PYTHON) -m kedrin.published_latch $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product \
-		--samples $(SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
+		--samples $(PUBLISHED_SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
 
 # The MSB slice is drawn by a klayout.db script with the kit's PCells. The GDS stays in
 # build/, and the picture in doc/plots is redrawn from it.
@@ -204,10 +204,10 @@ model-fault: layout
 # The skew bench over mismatch samples at several corners with the slice extracted, outside
 # CI, and the figures of each corner from every sample's post. The nominal run of each corner
 # comes with the samples. The records are in doc/failures/skew_mismatch.rst.
-CORNERS ?= tt,ss_cold,ff_cold,ss_hot
-SAMPLES ?= 30
-JOBS ?= 4
-SKEW_RECORDS := build/records/skew-mismatch
+SKEW_CORNERS ?= tt,ss_cold,ff_cold,ss_hot
+SKEW_SAMPLES ?= 30
+SKEW_JOBS ?= 4
+SKEW_RECORDS ?= build/records/skew-mismatch
 SKEW_RUN := $(SKEW_RECORDS)/sim
 
 .PHONY: skew-mismatch
@@ -216,8 +216,8 @@ skew-mismatch: .SHELLFLAGS := -o pipefail -c
 skew-mismatch: layout
 	mkdir -p $(SKEW_RECORDS)
 	@status=0; \
-	signoff sim signoff/kedrin.toml skew --corner $(CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+	signoff sim signoff/kedrin.toml skew --corner $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) -j $(SKEW_JOBS) \
 		--out $(SKEW_RUN) | tee $(SKEW_RECORDS)/sim.log || status=1; \
-	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(CORNERS) --samples $(SAMPLES) \
+	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) \
 		2>&1 | tee $(SKEW_RECORDS)/summary.log || status=1; \
 	exit $$status
