@@ -1,8 +1,8 @@
 * Middle current switch
 .subckt kd_sw_mid c ga gb outa outb vdda
 * switch pair
-xma outa ga c vdda sg13_lv_pmos w=17.5u l=0.7u ng=1 $ MSB pair scaled by 1/16, same current density
-xmb outb gb c vdda sg13_lv_pmos w=17.5u l=0.7u ng=1 $ mirror of xma
+xma outa ga c vdda sg13_lv_pmos w=17.5u l=0.7u ng=2 $ MSB pair scaled by 1/16 at its finger width
+xmb outb gb c vdda sg13_lv_pmos w=17.5u l=0.7u ng=2 $ mirror of xma
 
 * common-node reservoir
 xcn c vdda cap_cmim w=9.57u l=9.57u $ 137 fF, the MSB's 2.2 pF over 16, so the node moves as the MSB's does

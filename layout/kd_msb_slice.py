@@ -430,7 +430,7 @@ def draw_half(sheet):
     sheet.stack(out_tap, drain_y, 2, 4)
 
     # Well tie beside the switch, because the vdda rail alone is too far from its top end.
-    # It keeps the nBuLay space of 1.5 um from the rail's last tie.
+    # It keeps the nBuLay space of 1.5 um from the rail's last tie and from the next cell's tie.
     tie_x = max(switch.right + 1.0, TIES[-1] + 3.0)
     sheet.tap("ntap1", tie_x, VDDA_Y - 0.5, 1.0, SWITCH_TOP - 0.3 - (VDDA_Y - 0.5))
 
@@ -443,7 +443,7 @@ def draw_half(sheet):
     return {"gate": gate, "clock": points["p"]["pad"], "node": points["l"]["out"],
             "node_gate": points["l"]["pad"], "master": points["t"]["pad"],
             "out_tap": out_tap, "out_y": drain_y, "common_y": common_y,
-            "edge": max(cursor + 0.6, tie_x + 1.6, island + 1.7)}
+            "edge": max(cursor + 0.6, tie_x + 2.0, island + 1.7)}
 
 
 def master_positions(layout):
