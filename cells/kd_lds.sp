@@ -46,109 +46,31 @@ xlb_n qb qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1 $ mirror of xla_n
 * Five stages from the opposite latch node give each gate's path three PMOS-driven and
 * three NMOS-driven edges, the latch node's own included. The final stage is large enough
 * that its effort is close to stage 4's, so the PMOS-driven and NMOS-driven delays stay
-* equal at the sf and fs corners. Every stage is built from separate instances, because the
-* kit draws length and width errors once an instance, whatever its size, and those errors
-* set most of the skew between the two paths of a cell.
-xa1_p_0 a1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1 $ four instances, so their errors average
-xa1_p_1 a1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xa1_p_2 a1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xa1_p_3 a1 qb vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xa1_n_0 a1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xa1_n_1 a1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xa1_n_2 a1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xa1_n_3 a1 qb vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xa2_p_0 a2 a1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xa2_p_1 a2 a1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xa2_p_2 a2 a1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xa2_p_3 a2 a1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xa2_n_0 a2 a1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xa2_n_1 a2 a1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xa2_n_2 a2 a1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xa2_n_3 a2 a1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xa3_p_0 a3 a2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xa3_p_1 a3 a2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xa3_p_2 a3 a2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xa3_p_3 a3 a2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xa3_n_0 a3 a2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xa3_n_1 a3 a2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xa3_n_2 a3 a2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xa3_n_3 a3 a2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xa4_p_0 a4 a3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xa4_p_1 a4 a3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xa4_p_2 a4 a3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xa4_p_3 a4 a3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xa4_n_0 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xa4_n_1 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xa4_n_2 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xa4_n_3 a4 a3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xa5_p_0 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2 $ trim: centres rise against fall at the switch gate
-xa5_p_1 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_2 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_3 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_4 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_5 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_6 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_7 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_8 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_p_9 ga a4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xa5_n_0 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1 $ 2 pF of switch gate at about stage 4's effort
-xa5_n_1 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_2 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_3 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_4 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_5 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_6 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xa5_n_7 ga a4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
+* equal at the sf and fs corners. Stages 1 to 4 use narrow fingers. The kit draws a length
+* and width error once a device, whatever its size, and those errors set most of the skew
+* between the two paths of a cell. The extraction makes every finger its own device, so on
+* the drawn slice the errors average over the fingers. This schematic draws them once an
+* instance and reads the spread of the skew high.
+xa1_p a1 qb vddd vddd sg13_lv_pmos w=7.2u l=0.13u ng=4 $ four fingers, whose errors average on the drawn slice
+xa1_n a1 qb vssd vssd sg13_lv_nmos w=3.6u l=0.13u ng=4
+xa2_p a2 a1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=4
+xa2_n a2 a1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
+xa3_p a3 a2 vddd vddd sg13_lv_pmos w=22u l=0.13u ng=4
+xa3_n a3 a2 vssd vssd sg13_lv_nmos w=10u l=0.13u ng=4
+xa4_p a4 a3 vddd vddd sg13_lv_pmos w=27.2u l=0.13u ng=4
+xa4_n a4 a3 vssd vssd sg13_lv_nmos w=12u l=0.13u ng=4
+xa5_p ga a4 vddd vddd sg13_lv_pmos w=122u l=0.13u ng=20 $ trim: centres rise against fall at the switch gate
+xa5_n ga a4 vssd vssd sg13_lv_nmos w=56u l=0.13u ng=8 $ 2 pF of switch gate at about stage 4's effort
 
 * buffer to gb, from the true node, identical
-xb1_p_0 b1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xb1_p_1 b1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xb1_p_2 b1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xb1_p_3 b1 qa vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xb1_n_0 b1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xb1_n_1 b1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xb1_n_2 b1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xb1_n_3 b1 qa vssd vssd sg13_lv_nmos w=0.9u l=0.13u ng=1
-xb2_p_0 b2 b1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xb2_p_1 b2 b1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xb2_p_2 b2 b1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xb2_p_3 b2 b1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=1
-xb2_n_0 b2 b1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xb2_n_1 b2 b1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xb2_n_2 b2 b1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xb2_n_3 b2 b1 vssd vssd sg13_lv_nmos w=2.2u l=0.13u ng=1
-xb3_p_0 b3 b2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xb3_p_1 b3 b2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xb3_p_2 b3 b2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xb3_p_3 b3 b2 vddd vddd sg13_lv_pmos w=5.5u l=0.13u ng=1
-xb3_n_0 b3 b2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xb3_n_1 b3 b2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xb3_n_2 b3 b2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xb3_n_3 b3 b2 vssd vssd sg13_lv_nmos w=2.5u l=0.13u ng=1
-xb4_p_0 b4 b3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xb4_p_1 b4 b3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xb4_p_2 b4 b3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xb4_p_3 b4 b3 vddd vddd sg13_lv_pmos w=6.8u l=0.13u ng=1
-xb4_n_0 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xb4_n_1 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xb4_n_2 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xb4_n_3 b4 b3 vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
-xb5_p_0 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_1 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_2 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_3 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_4 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_5 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_6 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_7 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_8 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_p_9 gb b4 vddd vddd sg13_lv_pmos w=12.2u l=0.13u ng=2
-xb5_n_0 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_1 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_2 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_3 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_4 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_5 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_6 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
-xb5_n_7 gb b4 vssd vssd sg13_lv_nmos w=7u l=0.13u ng=1
+xb1_p b1 qa vddd vddd sg13_lv_pmos w=7.2u l=0.13u ng=4
+xb1_n b1 qa vssd vssd sg13_lv_nmos w=3.6u l=0.13u ng=4
+xb2_p b2 b1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=4
+xb2_n b2 b1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
+xb3_p b3 b2 vddd vddd sg13_lv_pmos w=22u l=0.13u ng=4
+xb3_n b3 b2 vssd vssd sg13_lv_nmos w=10u l=0.13u ng=4
+xb4_p b4 b3 vddd vddd sg13_lv_pmos w=27.2u l=0.13u ng=4
+xb4_n b4 b3 vssd vssd sg13_lv_nmos w=12u l=0.13u ng=4
+xb5_p gb b4 vddd vddd sg13_lv_pmos w=122u l=0.13u ng=20
+xb5_n gb b4 vssd vssd sg13_lv_nmos w=56u l=0.13u ng=8
 .ends kd_lds

@@ -61,7 +61,7 @@ def read_subcircuit(file_name, subcircuit):
     if not found:
         sys.exit(f"kd_msb_slice: {file_name} has no subcircuit {subcircuit}")
 
-    devices, terminals = {}, {}
+    devices = {}
     for line in lines:
         words = line.lower().split()
         where = f"{file_name}, {words[0]}"
@@ -78,36 +78,7 @@ def read_subcircuit(file_name, subcircuit):
             sys.exit(f"kd_msb_slice: {where}: the drawing takes w, l and ng only, not {' '.join(sorted(values))}")
         devices[name] = (MODELS[model], micrometres(values["w"], where), micrometres(values["l"], where),
                          count(values.get("ng", "1"), where))
-        terminals[name] = [word for word in words[1:] if "=" not in word]
-    return merge_copies(file_name, devices, terminals)
-
-
-def merge_copies(file_name, devices, terminals):
-    """Draw the copies x<name>_0, x<name>_1, ... of one device as a single device of all their fingers.
-
-    The schematic keeps the copies apart because the kit draws one length and width error an
-    instance. Magic extracts every finger as its own device, so the drawn fingers keep that
-    averaging, and LVS compares the copies with the fingers in parallel.
-    """
-    groups = {}
-    for name in devices:
-        match = re.fullmatch(r"(.+)_(\d+)", name)
-        if match:
-            groups.setdefault(match[1], []).append(name)
-    merged = {name: size for name, size in devices.items() if not re.fullmatch(r".+_\d+", name)}
-    for stem, names in groups.items():
-        if stem in merged:
-            sys.exit(f"kd_msb_slice: {file_name}: x{stem} is drawn both alone and as copies")
-        indices = sorted(int(name.rpartition("_")[2]) for name in names)
-        if indices != list(range(len(names))):
-            sys.exit(f"kd_msb_slice: {file_name}: the copies of x{stem} are not numbered 0 to {len(names) - 1}")
-        first = f"{stem}_0"
-        for name in names:
-            if devices[name] != devices[first] or terminals[name] != terminals[first]:
-                sys.exit(f"kd_msb_slice: {file_name}: x{name} differs from x{first}, so they cannot be drawn as one")
-        model, w, l, ng = devices[first]
-        merged[stem] = (model, round(w * len(names), 6), l, ng * len(names))
-    return merged
+    return devices
 
 
 def micrometres(text, where):
