@@ -116,10 +116,16 @@ published-latch:
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/layout/kd_msb_slice.gds
 
+SLICE_MERGED := build/layout/kd_msb_slice.merged.spice
+
+# The whole DAC's configuration simulates Magic's extraction with the fingers of each device
+# joined again (layout/merge_fingers.py), and the slice's own configuration Magic's netlist.
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/kd_msb_slice.py $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/kd_msb_slice_png.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png
+	signoff extract signoff/kd_msb_slice.toml kd_msb_slice
+	$(PYTHON) layout/merge_fingers.py build/extracted/kd_msb_slice.spice $(SLICE_MERGED)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside
 # CI; the results are recorded in doc/crossings.rst
@@ -201,8 +207,9 @@ model-fault: layout
 	echo "model-fault: clean run $$clean, faulted run $(FAULT_LOG)"; \
 	$(PYTHON) -m kedrin.model.records fault $$clean $(FAULT_LOG) | tee $(MODEL_RECORDS)/fault.log
 
-# The skew bench over mismatch samples at several corners with the slice extracted, outside
-# CI, and the figures of each corner from every sample's post. The nominal run of each corner
+# The skew bench over mismatch samples at several corners on Magic's extraction of the slice,
+# whose fingers each draw their own mismatch, outside CI, and the figures of each corner from
+# every sample's post. The nominal run of each corner
 # comes with the samples. The records are in doc/failures/skew_mismatch.rst.
 SKEW_CORNERS ?= tt,ss_cold,ff_cold,ss_hot
 SKEW_SAMPLES ?= 30
@@ -216,7 +223,7 @@ skew-mismatch: .SHELLFLAGS := -o pipefail -c
 skew-mismatch: layout
 	mkdir -p $(SKEW_RECORDS)
 	@status=0; \
-	signoff sim signoff/kedrin.toml skew --corner $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) -j $(SKEW_JOBS) \
+	signoff sim signoff/kd_msb_slice.toml skew --corner $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) -j $(SKEW_JOBS) \
 		--out $(SKEW_RUN) | tee $(SKEW_RECORDS)/sim.log || status=1; \
 	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) \
 		2>&1 | tee $(SKEW_RECORDS)/summary.log || status=1; \
