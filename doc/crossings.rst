@@ -215,3 +215,100 @@ The latch bench in that run took the nominal sample only (``--samples 0``).
 ``kd_lds`` now has the 50.4 um buffer. In
 ``doc/failures/sine_extracted_slice.rst`` the first table (the symptom) comes
 from the 52 um buffer, and the results from the 50.4 um buffer.
+
+Redrawn slice
+-------------
+
+The slice was redrawn with the five-stage buffer, the switch of 28 fingers
+and the 2.2 pF reservoir (commit ``144acfe``, whose drawing equals that of
+``0f82fb4``). The skew bench ran on the extracted slice with ``signoff sim
+crossings/crossings.toml skew`` at the four corners and seven crossings on
+commit ``0f82fb4``. ``make crossings`` on commit ``144acfe`` gave the
+stability, start-up, linearity and latch rows (schematics). Its own skew runs
+gave the same figures at the four sf and fs crossings. At ff_hot_low,
+ss_hot_highres and ff_cold_lowres they ran at the lowest priority beside a CI
+run and a mismatch record, and the bench's 30-minute limit stopped them with
+no figure, so the table takes those three from the ``0f82fb4`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ss_hot_highres
+     - ff_cold_lowres
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - ``stability.pm_deg`` (≥ 60)
+     - 73.4
+     - 77.4
+     - 74.9
+     -
+     -
+     -
+     -
+   * - ``startup.settle_us`` (≤ 5)
+     - 2.18
+     - 3.44
+     - 2.63
+     -
+     -
+     -
+     -
+   * - ``linearity.msb_switch_margin_mv`` at full scale
+     - 96.6
+     - 213.1
+     - 181.7
+     -
+     -
+     -
+     -
+   * - ``linearity.msb_source_margin_mv``, ``msb_cascode_margin_mv``
+     - 93.2, 124.8
+     - 68.7, 93.9
+     - 101.8, 360.5
+     -
+     -
+     -
+     -
+   * - ``skew.skew_ps`` (≤ 5), extracted slice
+     - 2.85
+     - 2.44
+     - 0.39
+     - 1.56
+     - 0.55
+     - 1.67
+     - 0.98
+   * - ``skew.cn_excursion_mv``, extracted slice
+     - 37.5
+     - 29.9
+     - 37.4
+     - 33.3
+     - 34.8
+     - 31.5
+     - 32.4
+   * - ``latch.failed_writes`` (= 0, no mismatch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``latch.rise_margin_mv``
+     - 386.7
+     - 346.0
+     - 468.8
+     - 364.9
+     - 377.2
+     - 332.5
+     - 346.7
+
+No block stopped working and no row was missed at a crossing. The nominal
+skew holds the plan's 3 ps at every crossing, and ss_cold, a sign-off corner,
+reads 3.41 ps (``doc/failures/lds_buffer_balance.rst``). The common node
+rises at most 37.5 mV, within the plan's 50 mV everywhere. The switch keeps
+96.6 mV of saturation margin at ff_hot_low, and its threshold (368 mV there)
+lies inside the plan's window of 0.32 to 0.49 V.

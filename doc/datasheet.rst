@@ -138,7 +138,7 @@ Operating conditions
 Using Kedrin
 ------------
 
-The figures in this section come from the CI run of commit ``208bc49``
+The figures in this section come from the CI run of commit ``6c14315``
 (see `Performance`_) unless another run is named.
 
 Clocking and data timing
@@ -196,38 +196,18 @@ current. The peaks were read from ``startup.dat`` of each corner.
 Performance
 -----------
 
-The transistor figures come from the CI run of commit ``208bc49`` (``.ci/run``
-in a fresh clone). The circuits have not changed since that commit, and the
-CI run of commit ``fe32b06`` gave every transistor figure again exactly, with
-the model, decoder and flow rows as below, and ended in SIGNOFF PASS. The
-``sine`` and ``skew`` runs simulate the whole DAC with the MSB slice extracted
-from its layout (capacitance only), and their ``cells.spice`` holds the flat
-extracted ``kd_msb_slice``. The ``latch``, ``linearity``, ``stability`` and
-``startup`` runs simulate schematics. The sign-off report of that run labels
-every row "met on the schematic", so the table below names the netlist of each
-row instead.
-
-The other figures come from these runs:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 88
-
-   * - Run
-     - Command and commit
-   * - CI
-     - The CI run of commit ``208bc49`` (``.ci/run`` in a fresh clone)
-   * - Model
-     - ``signoff sim signoff/kedrin.toml model --corner tt,ss_hot,ff_cold
-       -j 3`` on commit ``e5ed476``, with the slice extracted in its steps
-       block
-   * - Decoder
-     - ``signoff sim signoff/kedrin.toml decoder --corner tt`` on commit
-       ``4745f46``, in Icarus
-   * - Flow
-     - ``signoff sim signoff/kedrin.toml flow --corner tt`` on commit
-       ``e3e7308``, the stock OpenROAD flow timed at its slow and fast corners
-       with a 5 % derate (``doc/flow.rst``)
+Every figure of this section comes from the CI run of commit ``6c14315``
+(``.ci/run`` in a fresh clone), read from its sign-off report, unless the
+table names another run. The ``sine``, ``skew`` and ``model`` runs of the
+whole DAC simulate the MSB slice extracted from its layout (capacitance
+only), with the fingers of each device joined again
+(``layout/merge_fingers.py``), and the skew row of the slice's own
+configuration simulates Magic's netlist with every finger a device. The
+``latch``, ``linearity``, ``stability`` and ``startup`` runs simulate
+schematics. The sign-off report labels every row "met on the schematic", so
+the table below names the netlist of each row instead. The decoder runs in
+Icarus, and the flow is the stock OpenROAD flow timed at its slow and fast
+corners with a 5 % derate (``doc/flow.rst``).
 
 Every row of ``signoff/kedrin.limits.toml`` is listed, at each corner where it
 runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
@@ -548,8 +528,8 @@ start-up peak given above (CI run, schematic).
 .. image:: plots/kd_msb_slice_layout.png
 
 The MSB slice as drawn by ``layout/kd_msb_slice.py`` (``make layout``),
-254.8 by 50.8 µm, with seven latch and switch cells side by side. In the CI
-run of commit ``208bc49`` its own configuration passed DRC, LVS and
+476.0 by 68.6 µm, with seven latch and switch cells side by side. In the CI
+run of commit ``6c14315`` its own configuration passed DRC, LVS and
 extraction and ended in SIGNOFF PASS (``doc/layout.rst``).
 
 Changes from the published latch and driver
@@ -579,28 +559,40 @@ changed or added, and why.
    * - Weak latch with an NMOS keeper as strong as its PMOS keeper
      - Both latch nodes then fight the same keeper.
      - ``doc/failures/lds_skew_corners.rst``
-   * - Four plain inverter stages a side, P/N = 2, tapering by about 3 to a
-       final stage of 50.4/22 µm. No stage has a special threshold.
-     - A first stage with a long NMOS to place its threshold changed with
-       temperature unlike the later stages. Equal P/N ratios make the rise
-       and fall differences of neighbouring stages cancel in pairs. The final
-       PMOS width centres the rise-to-fall skew between the sf and fs
-       crossings.
-     - ``doc/failures/lds_buffer_threshold.rst``, ``doc/crossings.rst``
-   * - Write path and first two stages widened by 1.5, and strong true and
-       complement inverters (4.5/1.5 µm)
-     - Wiring on the latch nodes then takes a smaller share of their load.
-     - ``doc/failures/lds_skew_corners.rst``
-   * - 0.6 pF MIM capacitor from the MSB switch's common node to ``vdda``
-     - Both switches are almost off while the gates cross at mid-supply, and
-       the common node rose by 237 mV in the first skew run.
+   * - Five plain inverter stages a side, each buffer driven from the
+       opposite latch node (``ga`` from ``qb``), P/N = 2, to a final stage of
+       122/56 µm whose effort is close to that of stage 4. No stage has a
+       special threshold.
+     - Every path from a latch node then has three PMOS-driven and three
+       NMOS-driven edges of about equal weight, so the rise-to-fall skew no
+       longer follows the NMOS-to-PMOS ratio of the sf and fs crossings. The
+       four-stage buffer traded sf_cold against fs_hot, and no final PMOS held
+       both under 3 ps. The final PMOS width is the trim.
+     - ``doc/failures/lds_buffer_balance.rst``, ``doc/crossings.rst``
+   * - Buffer stages 1 to 4 drawn as four narrow fingers each, and the write
+       path (transmission gates, true and complement inverters, weak latch)
+       twice as wide as before
+     - The kit draws a length and width error once a device, whatever its
+       size, and on the small buffer devices those errors set most of the
+       skew of a part. The extraction makes every finger its own device, so
+       the errors average. Wider devices alone helped little.
+     - ``doc/failures/skew_mismatch.rst``
+   * - 2.2 pF MIM capacitor from the MSB switch's common node to ``vdda``
+     - Both switches are almost off while the gates cross at mid-supply. The
+       capacitor holds the common node's rise under 50 mV at every corner and
+       crossing.
      - ``doc/failures/common_node_excursion.rst``
+   * - MSB switch 280/0.7 µm in 28 fingers of 10 µm, cascodes 1.5 times wider
+     - The lower common node leaves the source and cascode 50 mV above
+       saturation at both slow corners. Fingers of 20 µm left the cascode
+       29 mV.
+     - ``doc/failures/headroom_vdsat_margin.rst``
    * - Middle and binary switches scaled from the MSB switch to their own
        currents, with the MIM capacitor scaled alike, dummy gate loads on
        ``vdda`` and a small feedthrough trim device to the opposite output
      - Dummies on the common node made it rise 280 to 430 mV, and the 1 LSB
        cell stepped 0.87 to 1.18 ns late. A one-finger switch couples more gate
-       charge into its output than the 14-finger MSB switch.
+       charge into its output than the 28-finger MSB switch.
      - ``doc/failures/segment_timing.rst``
    * - Mirrored layout of the true and complement halves, weak latch next to
        the axis
@@ -610,37 +602,40 @@ changed or added, and why.
      - ``doc/layout.rst``, ``doc/failures/slice_latch_node_load.rst``
 
 The crossings (``doc/crossings.rst``) pair process, supply, temperature and
-rppd in the ways that the sign-off corners leave out. With the final cells
-and the slice extracted, the 52 µm final buffer missed the skew row at sf_cold
-(5.96 ps) and sf_hot (5.39 ps). The rising gate's path has three
-PMOS-driven edges and two NMOS-driven ones, so a fast PMOS against a slow
-NMOS moves it early. With the final PMOS narrowed to 50.4 µm, the seven
-crossings gave 0.99 to 4.77 ps and no failed latch write. That latch run took
-the nominal sample only. The common-node rise was above the plan's 50 mV at
-every crossing (74.3 to 98.2 mV in the first crossing run).
+rppd in the ways that the sign-off corners leave out. On Magic's netlist of the
+redrawn slice the nominal skew is at most 2.85 ps at the seven crossings
+(ff_hot_low) and 3.41 ps at ss_cold, the common node rises at most 37.5 mV,
+and no nominal latch write fails (``make crossings`` on commit ``144acfe``,
+with three skew crossings from the run of commit ``0f82fb4``).
 
 NMOS pass gates at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 NMOS pass gates still write Kedrin's latch at 1.08 V, with no failed write
-in any of 200 mismatch samples at ss_cold or at ss_hot and at least 208.1 mV
-of rising-node margin, but they skew the switch gates by 21.4 to 57.8 ps.
+in any of 200 mismatch samples at ss_cold or at ss_hot and at least 207.5 mV
+of rising-node margin, but they skew the switch gates by 28.7 to 85.0 ps.
 
 ``make published-latch`` applies ``tests/patches/published_nmos_pass_gates.patch``
 to a copy of the project and runs the ``latch`` and ``skew`` benches there
 and on the product cell. The patch replaces each slave transmission gate
-with one NMOS pass gate of 2.4 by 0.4 µm on ``ckbd``. The width is that of
+with one NMOS pass gate of 4.8 by 0.4 µm on ``ckbd``. The width is that of
 the transmission gate's NMOS half, and the long channel lets the rising node
 pass the first buffer stage's threshold through the pass gate alone (design
 review R2). It is a comparison of the published cell, and nothing in the
 product applies it.
 
-Every figure below comes from one run of ``make published-latch`` on commit
-``bda48a6``, on the schematic, with the cell of five buffer stages, except
-the transmission gates' 200-sample rows. The target leaves those to CI, so
-they come from the CI run of commit ``208bc49``, whose cell had four buffer
-stages and the same write path. The run took 35.5 minutes with
-``JOBS=2``.
+Every figure below is from the schematic. The published copy was made from
+commit ``0f82fb4`` by ``make published-latch PUBLISHED_JOBS=2``, and the
+product cell's skew and crossing runs in the same target used the cell of
+commit ``144acfe``, which writes the buffer stages as fingers rather than as
+separate instances. Two of the copy's 200 samples at ss_hot (seeds 15 and 19)
+were stopped by the bench's 5-minute limit while they waited for the
+processor beside a CI run. They were run again with ``signoff sim
+signoff/kedrin.toml latch --corner ss_hot --samples 20`` in the same copy,
+whose decks for those seeds are identical, and their post logs were put in
+place before the summary (``python3 -m kedrin.published_latch``) read all 200.
+The transmission gates' 200-sample rows come from the CI run of commit
+``6c14315``.
 
 .. list-table::
    :header-rows: 1
@@ -656,37 +651,37 @@ stages and the same write path. The run took 35.5 minutes with
      - 0
      - 0 (CI)
    * - Smallest rising-node margin over 200 samples at ss_cold (mV)
-     - 208.1 (sample 122)
-     - 299.8 (CI, sample 79)
+     - 207.5 (sample 121)
+     - 318.3 (CI, sample 22)
    * - Smallest rising-node margin over 200 samples at ss_hot (mV)
-     - 259.4 (sample 121)
-     - 321.1 (CI, sample 79)
+     - 262.0 (sample 121)
+     - 337.0 (CI, sample 110)
    * - Rising-node margin at sf_cold, nominal (mV)
-     - 314.2
-     - 334.1
+     - 305.2
+     - 364.9
    * - Rising-node margin at sf_hot, nominal (mV)
-     - 356.7
-     - 350.1
+     - 343.7
+     - 377.2
    * - Skew at tt (ps)
-     - 33.29
-     - 3.85
+     - 48.18
+     - 3.86
    * - Skew at ss_hot (ps)
-     - 52.91
-     - 9.34
+     - 77.86
+     - 3.60
    * - Skew at ss_cold (ps)
-     - 57.75
-     - 8.73
+     - 84.96
+     - 5.51
    * - Skew at ff_cold (ps)
-     - 21.39
-     - 1.74
+     - 28.74
+     - 1.39
 
 No write failed at the sf crossings either. With NMOS pass gates the rising
-switch gate crosses early on both data edges, because it follows the latch
-node that the NMOS pulls down, while the other gate waits for the rising
-latch node to climb through the source follower. Kedrin therefore keeps the
-transmission gates. The transmission gates' skew in this table is that of
-the five-stage buffer on the schematic, and the skew row is judged on the
-extracted slice (`Performance`_).
+switch gate crosses 28 to 85 ps early on both data edges. Its buffer starts
+from the falling latch node, which the NMOS pulls down at once, while the
+other buffer waits for the rising node to climb through the source follower.
+Kedrin therefore keeps the transmission gates. The transmission gates' skew in this table is that of the schematic,
+whose final PMOS is trimmed for the extracted slice, and the skew row is
+judged on the extracted slice (`Performance`_).
 
 Earlier records of the NMOS-only cell agree. Its rising latch node reached
 0.47 V within 40 ps and then crept towards 0.8 V at tt
@@ -791,26 +786,28 @@ What is not met
 ---------------
 
 Every row of the specification is met. The items of ``signoff/pending`` are
-figures of the plan, each with its note and its recorded attempts.
+figures of the plan and parts not built yet, each with its note and its
+recorded attempts.
 
 - ``segment_timing``: with the slice extracted, the middle and binary cells
-  step up to 24.4 ps (middle) and 45.3 ps (1 LSB cell) ahead of the MSB
-  cells at ss_hot, against the plan's 10 ps (``steps`` bench,
-  ``doc/failures/segment_timing.rst``).
-- ``saturation_margins``: the sources and cascodes keep as little as 18 mV
-  (``linearity`` bench) and 25.9 mV (``sine`` bench) over V_DSAT at the slow
-  corners, against the plan's 50 mV. A switch twice as wide meets it on the
-  schematic but is not adopted (``doc/failures/headroom_vdsat_margin.rst``).
-- ``common_node_excursion``: an MSB cell's common node rises 73.3 to 80.4 mV
-  during a crossing in the CI run, against the plan's 50 mV. A 1.2 pF
-  capacitor meets it on the schematic but is not adopted
-  (``doc/failures/common_node_excursion.rst``).
-- ``bench_cpu_time``: one sine run with the slice extracted takes 29 to 59
-  minutes a corner, and CI took 34.5 minutes on 8 cores (commit ``fe32b06``)
-  against its 30-minute aim.
-- ``skew_mismatch``: over 30 mismatch samples at tt the extracted slice gives
-  4.22 to 9.96 ps of worst-cell skew, so you should expect 4 to 10 ps in a
-  given part although the nominal row is met.
+  stepped up to 24.4 ps (middle) and 45.3 ps (1 LSB cell) ahead of the MSB
+  cells at ss_hot before the slice was redrawn, against the plan's 10 ps
+  (``steps`` bench, ``doc/failures/segment_timing.rst``). It closes when the
+  middle and binary cells are drawn.
+- ``saturation_margins``: met in the nominal sample at both slow corners, but
+  8 of the 100 mismatch samples at ss_hot keep less than 50 mV at a cascode
+  (45.0 mV at the least, ``doc/failures/headroom_vdsat_margin.rst``).
+- ``nominal_skew_3ps``: 3.41 ps at ss_cold against the plan's 3 ps, with
+  every other corner and crossing within it
+  (``doc/failures/lds_buffer_balance.rst``).
+- ``bench_cpu_time``: CPU_LINE
+- ``skew_mismatch``: over mismatch samples on Magic's netlist of the slice the
+  worst skew of the seven cells is within 5 ps in 30 of 59 samples at tt and
+  in none of 30 at ss_cold, so you should expect 3.5 to 7 ps at tt and 6 to
+  10 ps at ss_cold in a given part, although the nominal row is met
+  (``doc/failures/skew_mismatch.rst``).
+- ``distortion_records``: the distortion of parts and across the band is not
+  recorded yet.
 
 The following were not run. Only the MSB slice is drawn, so the middle and
 binary cells, the array, the bias and the clock driver are simulated as

@@ -217,12 +217,11 @@ the plan and F1 to F6 in the circuits and benches.
      - Source and cascode saturation margins were 26 to 32 mV at the slow
        corners against the plan's 50 mV.
      - serious
-     - Not recovered: the smallest margins in the sine runs are 28.4 mV at
-       ss_hot and 25.9 mV at ss_cold (``signoff/pending``,
-       ``saturation_margins``). The rows hold at both slow corners with the
-       slice extracted, with more than 3 dB to spare: SFDR 68.27 and
-       68.82 dBc, SNDR 59.63 and 59.91 dB (commit ``28d8ba9``,
-       ``doc/failures/sine_extracted_slice.rst``).
+     - The MSB switch is twice as wide in 10 um fingers, every cascode 1.5
+       times wider and the triode replica 7.2 um. The ``linearity`` bench
+       reads at least 56.0 mV at ss_hot and 61.9 mV at ss_cold in the
+       nominal sample, schematic, commit ``0f82fb4``
+       (``doc/failures/headroom_vdsat_margin.rst``).
      - The ``sine`` bench at ss_hot and ss_cold, and the margins printed by
        the ``linearity`` and ``sine`` benches.
    * - F6
@@ -233,6 +232,88 @@ the plan and F1 to F6 in the circuits and benches.
        leave (``.ic``) and guess the clock driver and bias (``.nodeset``).
        The latch post script fails a run that needed stepping.
      - Every run of ``skew`` and ``latch`` (``doc/failures/latch_operating_point.rst``).
+
+A review of the plan's section on parts and drawn blocks found R15 to R20,
+and the work on them found F7 to F9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - Skew sigma sized at tt does not hold at ss_cold, where the delays are
+       about 1.6 times longer.
+     - serious
+     - Each corner's sigma and nominal skew measured on the slice before and
+       after the change, and the budget (5 ps − \|nominal\|)/2.7 printed.
+     - ``make skew-mismatch`` (``doc/failures/skew_mismatch.rst``).
+   * - R16
+     - The final PMOS traded sf_cold against fs_hot, because the rising gate's
+       path had three PMOS-driven edges and the falling one three
+       NMOS-driven ones.
+     - serious
+     - Five buffer stages from the opposite latch node, and a final stage at
+       the effort of stage 4 (``doc/failures/lds_buffer_balance.rst``).
+     - The ``skew`` bench at the four corners and seven crossings on the
+       extracted slice (``doc/crossings.rst``).
+   * - R17
+     - The reservoir sized at ss_cold misses 50 mV at the crossings.
+     - serious
+     - 2.2 pF, sized at ff_cold with the crossings' margin after the switch
+       was settled.
+     - ``cn_excursion_mv`` at the four corners and seven crossings, 37.5 mV
+       at most (``doc/failures/common_node_excursion.rst``).
+   * - R18
+     - Differential HD2 of a part is set by the MSB source currents.
+     - serious
+     - The current-only record first; the array's gate area is taken when
+       the array is drawn.
+     - Not built yet: the model's mismatch record and the paired transistor
+       samples (``signoff/pending``).
+   * - R19
+     - The 128-sample record's quantization floor hides the model's own
+       spurs.
+     - serious
+     - Agreement judged on the DAC's own spurs, HD2 and HD3.
+     - Not built yet: the own-spur figure of the ``sine`` post and the tone
+       sweep (``signoff/pending``).
+   * - R20
+     - A drawn array raises a sine corner towards the bench's time limit.
+     - serious
+     - Time the sine on the drawn slice and record it.
+     - The CPU time of the CI run, in the README and ``bench_cpu_time`` of
+       ``signoff/pending``.
+   * - F7
+     - Over mismatch the worst skew of the seven cells was 4.2 to 10 ps at
+       tt and up to 19.8 ps at ss_hot, because the kit's length and width
+       errors, drawn once a device, dominated the small buffer devices.
+     - serious
+     - Stages 1 to 4 drawn as four narrow fingers, which the extraction makes
+       separate devices, and the write path twice as wide
+       (``doc/failures/skew_mismatch.rst``).
+     - ``make skew-mismatch`` at tt (100 samples), ss_cold and ff_cold
+       (30 samples each).
+   * - F8
+     - No run showed whether NMOS pass gates, as the published cell has
+       them, still write the latch at 1.08 V.
+     - minor
+     - The published cell is a patch applied to a copy, run beside the
+       product's transmission gates.
+     - ``make published-latch`` (``doc/datasheet.rst``).
+   * - F9
+     - The drawn slice's clock spine slowed the MSB cells against the middle
+       and binary cells, which are still schematics.
+     - serious
+     - The slice's branch driver in ``kd_clkdrv`` is 2.75 times wider for the
+       longer spine of the redrawn slice. Segment timing is closed when the
+       middle and binary cells are drawn.
+     - The ``steps`` bench, and ``branch_skew_ps`` of the ``skew`` bench
+       (``doc/failures/segment_timing.rst``).
 
 Planted faults
 --------------
@@ -257,7 +338,7 @@ must make its row fail, or the sign-off run fails.
      - ``skew``, on the redrawn and extracted slice
    * - ``fault_latch_node_wire``
      - The first buffer node of the complement path (``b1``) in one cell of
-       the slice drawn longer than its true twin (R11)
+       the slice drawn with a 176 um meander that its true twin lacks (R11)
      - ``skew`` of ``signoff/kd_msb_slice.toml``
    * - ``fault_decoder_off_by_one``
      - The middle thermometer of ``rtl/kd_decoder.sv`` one code off

@@ -16,8 +16,8 @@ The picture is drawn from the layout by ``make layout``.
 Floorplan
 ---------
 
-The seven latch and switch cells stand side by side at a pitch of 45.0 um, and
-the slice measures 315.0 by 60.4 um. Every cell is one subcell, placed seven
+The seven latch and switch cells stand side by side at a pitch of 68.0 um, and
+the slice measures 476.0 by 68.6 um. Every cell is one subcell, placed seven
 times without a flip. Its rows, from the bottom edge up, are:
 
 .. list-table::
@@ -32,9 +32,9 @@ times without a flip. Its rows, from the bottom edge up, are:
      - Metal1 with well ties, and stacked vias up to the reservoir's bottom
        plate
    * - Switch pair
-     - ``xma`` and ``xmb`` (280/0.7 um, 14 fingers of 20 um each) in the
+     - ``xma`` and ``xmb`` (280/0.7 um, 28 fingers of 10 um each) in the
        ``vdda`` well, with the common-node bus joining them at the axis, a
-       gate strap on top and a well tie 21.7 um tall beside each switch
+       gate strap on top and a well tie 11.7 um tall beside each switch
    * - Latch ``vssd`` rail
      - Metal1 with substrate ties
    * - Latch rows
@@ -49,25 +49,30 @@ times without a flip. Its rows, from the bottom edge up, are:
    * - Clock spine
      - ``ckb`` and ``ck`` on Metal5 across the slice
 
-The MIM reservoir (``xcn``, 34.6 by 34.6 um for 1.8 pF) is centred on the axis
+The MIM reservoir (``xcn``, 38.3 by 38.3 um for 2.2 pF) is centred on the axis
 and reaches from 0.9 um above the bottom edge over the output rails, the
-``vdda`` rail, the switch pair and most of the latch NMOS row. Its bottom
-plate (Metal5) is tied to ``vdda`` and ends 1.2 um below the latch channel, so
-the latch nodes on the channel tracks have no plate above them. Its top plate
-reaches the common node through a TopMetal1 tab on each side, which ends on a
-Metal5 island beside the bottom plate and drops to the common-node bus of
+``vdda`` rail, the switch pair, the latch ``vssd`` rail and the NMOS row of
+every latch column except the final buffer stage. Its bottom plate (Metal5) is
+tied to ``vdda`` and ends 0.8 um below the lowest track of the latch channel,
+so the latch nodes on the channel tracks have no plate above them. Its top
+plate reaches the common node through a TopMetal1 tab on each side, which ends
+on a Metal5 island beside the bottom plate and drops to the common-node bus of
 that side's switch. The common node leaves each cell on Metal4 at the bottom
 edge (``c0`` to ``c6``), and the data inputs leave on Metal3 at the top edge
 (``d0`` to ``d6``).
 
-The pitch is set by the latch rows, in which the final buffer stage alone
-takes 5.9 um. The height is set by the switch fingers. A reservoir up to
-35.0 um square (about 1.84 pF) keeps the present height, and a larger one
-raises the latch rows by its excess, so 2.2 pF (38.3 um) gives a slice 63.7 um
-tall. A reservoir up to 38.8 um square keeps the pitch. The switch keeps
-14 fingers. With 10 fingers the slice grows to 68.4 um, with 16 it shrinks by
-only 0.4 um before the reservoir sets the height, and with 20 the pitch grows
-to 49.8 um.
+The pitch is set by the switch row. Each switch spans 30.5 um, its well tie
+stands 1.0 um beyond it, and the script keeps the nBuLay space of 1.5 um
+between that tie and the neighbouring cell's. The latch rows alone would give
+a pitch of 63.4 um, and the final buffer stage (``xa5_p``, 122 um in
+20 fingers) takes 10.5 um of each half. With 14 fingers of 20 um in the switch,
+the latch rows would set the pitch at 63.4 um and the height would not change.
+
+The height is set by the reservoir, because the top of the latch NMOS row is
+held 0.85 um above the MIM so that the channel clears the bottom plate. A
+change of the reservoir's side moves the height by the same amount, down to
+55.3 um at 25.0 um square (about 0.94 pF). Below that, the switch and the
+tallest latch NMOS finger set the height.
 
 The clock spine is fed at the middle of cell 3, so cells 0 and 6, 1 and 5, and
 2 and 4 are equally far from the feed. Note that the extraction is
@@ -93,7 +98,7 @@ gate contacts, so ``a1`` follows ``qb`` and ``b1`` follows ``qa``. The stage
 hops that follow stay on the same track.
 
 The cross-coupling wires and the slave clock wires beside the axis are where
-the two paths differ, by 0.09 fF on the latch nodes. The master latch and the
+the two paths differ, by 0.12 fF on the latch nodes. The master latch and the
 slave clock inverters are not mirrored. Their outputs ``m`` and ``mb`` settle
 long before the write, and ``ckbn`` and ``ckbd`` drop on Metal3 on either side
 of the axis to both transmission gates.
@@ -105,8 +110,16 @@ The script reads every device's ``w``, ``l`` and ``ng`` from
 ``cells/kd_lds.sp`` and ``cells/kd_sw_msb.sp`` by instance name, and the
 reservoir's ``w`` and ``l`` from ``xcn``. Row heights follow the tallest finger
 in each row, and the pitch follows the widest half, so a resize that keeps
-the instances needs no edit of the script. The script stops with a message
-that names the instance when:
+the instances needs no edit of the script.
+
+The extraction makes every finger a device of its own, while LVS merges the
+fingers of each instance. The kit's mismatch model gives every device one
+random length and width error, so on the drawn slice the errors of the buffer
+stages (four fingers each in stages 1 to 4, 20 and 8 in the final stage)
+average over their fingers. The schematic has one device for each instance
+and overstates the spread of the skew.
+
+The script stops with a message that names the instance when:
 
 - an instance it draws is missing, or an instance it does not draw appears,
 - a complement device (``xlb``, ``xpb``, ``xtb``, ``xb1`` to ``xb5``, ``xmb``)
@@ -161,12 +174,17 @@ Run the drawn checks with::
     make layout
     signoff run signoff/kd_msb_slice.toml --only drc,lvs,pex
 
-In ``signoff run signoff/kd_msb_slice.toml -j 2`` on commit ``dbb1521``, DRC
-(the kit's KLayout deck) finds no violation, LVS matches 343 devices and
-21 ports, and the extraction gives 1716 fF of wiring capacitance in 1136
-capacitors. For cell 3 the nodes of the two paths carry the wiring below,
-summed over every coupling in the extracted netlist of that run
-(``build/signoff/kd_msb_slice/netlists/kd_msb_slice.spice``).
+``signoff extract signoff/kd_msb_slice.toml kd_msb_slice`` writes the
+extracted netlist to ``build/extracted/kd_msb_slice.spice``.
+
+On commit ``144acfe``, ``signoff run signoff/kd_msb_slice.toml --only drc,lvs
+-v`` finds no DRC violation (the kit's KLayout deck), and LVS matches 343
+devices and 21 ports. The extracted netlist of the same commit (``signoff
+extract``) has 1421 devices, one for each finger, and 1164 capacitors with
+2187.8 fF of wiring in all. For cell 3 the nodes of the two paths carry the
+wiring below. Each figure is the sum of every capacitor in the extracted
+netlist that has a terminal on the net, whether its other terminal is a supply
+or a signal, so a coupling capacitor counts on both of its nets.
 
 .. list-table::
    :header-rows: 1
@@ -175,101 +193,144 @@ summed over every coupling in the extracted netlist of that run
      - True side (fF)
      - Complement side (fF)
    * - ``qa``, ``qb``
-     - 5.37
-     - 5.28
+     - 7.08
+     - 6.96
    * - ``xa``, ``xb``
-     - 2.85
-     - 2.85
+     - 4.57
+     - 4.57
    * - ``a1``, ``b1``
-     - 1.72
-     - 1.72
+     - 3.75
+     - 3.75
    * - ``a2``, ``b2``
-     - 2.64
-     - 2.64
+     - 5.57
+     - 5.57
    * - ``a3``, ``b3``
-     - 4.47
-     - 4.47
+     - 6.36
+     - 6.36
    * - ``a4``, ``b4``
-     - 9.06
-     - 9.06
+     - 12.22
+     - 12.22
    * - ``ga``, ``gb``
-     - 50.50
-     - 50.50
+     - 66.27
+     - 66.27
 
-Of the wiring on the latch nodes, 0.92 fF lies between ``qa`` and ``qb``.
-The slave clocks carry 4.23 fF (``ckbn``) and 4.17 fF (``ckbd``), 0.80 fF of
-it between the two. The common node ``c3`` carries 58.63 fF of wiring besides
-the reservoir.
+Of the wiring on the latch nodes, 0.94 fF lies between ``qa`` and ``qb``.
+The slave clocks carry 4.79 fF (``ckbn``) and 4.94 fF (``ckbd``), 0.90 fF of
+it between the two. The common node ``c3`` carries 59.47 fF of wiring besides
+the reservoir. The other six cells read the same within 0.01 fF.
 
 Skew
 ----
 
-The skew bench was run on the schematic and on the extracted slice of commit
-``dbb1521``. The schematic column is from ``signoff sim
-signoff/kd_msb_slice.toml skew --corner tt,ss_hot,ss_cold,ff_cold -j 2
---schematic``, and the extracted column from ``signoff run
-signoff/kd_msb_slice.toml -j 2``. The figures are ``skew_signed_ps``, t(ga)
-minus t(gb) at the worst edge of the seven cells.
+The skew row is judged on the extracted slice. The figures below are from
+``signoff sim crossings/crossings.toml skew`` on commit ``0f82fb4``, whose
+drawing is the same as that of ``144acfe`` and gives the same extracted slice.
+``signoff run signoff/kd_msb_slice.toml`` on ``144acfe`` reads the same values
+at the four corners. The row is ``skew_ps``, the largest skew in size over the
+seven cells and both edges, and the skew of an edge is t(``ga``) minus
+t(``gb``) at half the supply. Cells 1, 3 and 5 give the largest values at every
+corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic (ps)
-     - Extracted (ps)
+     - Row (ps, ≤ 5)
+     - Cell 3, ``ga`` rising (ps)
+     - Cell 3, ``ga`` falling (ps)
    * - tt
-     - +3.98
-     - +5.34
+     - 2.01
+     - −1.85
+     - +2.01
    * - ss_hot
-     - +10.40
-     - +12.05
+     - 1.48
+     - −1.11
+     - +1.48
    * - ss_cold
-     - +10.41
-     - +12.15
+     - 3.41
+     - −2.97
+     - +3.41
    * - ff_cold
-     - +1.08
-     - +2.13
+     - 0.08
+     - −0.02
+     - +0.08
 
-At every corner the two data edges give skews of nearly equal size and
-opposite sign (cell 0 at tt gives +5.34 ps with ``ga`` rising and −5.31 ps
-with ``ga`` falling). The rising switch gate crosses later than the falling
-one, so the figure measures the balance of the gate edges, which the width of
-the final-stage PMOS (``xa5_p``, ``xb5_p``) trims. The mean of the two edges,
-which is the difference between the paths, stays within 0.16 ps of zero. The
-extracted slice adds 1.1 to 1.7 ps to the schematic's figure, and misses the
-specification's 5 ps at tt, ss_hot and ss_cold until that trim is made.
+The two data edges give skews of nearly equal size and opposite sign. The
+falling switch gate crosses up to 3.4 ps after the rising one, and that
+balance is what the width of the final-stage PMOS (``xa5_p``, ``xb5_p``)
+trims. The mean of the two edges, which is the difference between the paths,
+stays within 0.22 ps of zero. In the same run the seven crossings of the
+specification's ranges read 0.39 to 2.85 ps, the largest at ff_hot_low.
 
 Planted layout faults
 ---------------------
 
 ``tests/faults/fault_latch_node_wire.patch`` adds a meander of Metal4 to
-``b1`` of cell 3, four arms of 15 um, 0.8 um wide, over that side's own PMOS
-row, 65 um in all. It raises the wiring of ``b1`` from 1.72 to 4.39 fF. Because
-``b1`` is driven from ``qa``, the load sits after the cross-coupling and
-delays ``gb`` alone. The size was set from the fault's rerun in
-``signoff run signoff/kd_msb_slice.toml -j 2`` on commit ``dbb1521``, which
-plants the patch in a copy, runs ``make layout`` there and simulates the skew
-row on the extracted slice. Against the slice without the fault, it moved the
-skew of cell 3 by 8.7 to 8.9 ps at tt, 14.1 to 14.7 ps at ss_hot, 14.2 to
-14.5 ps at ss_cold and 5.7 to 5.9 ps at ff_cold, and the row read −13.95,
-−25.91, −26.10 and −7.91 ps. A loop of 41 um, 0.22 um wide (1.88 fF more on
-``b1``), moved it by 9.8 to 10.3 ps at the slow corners, too close to the
-10 ps that the fault must add at some corner. That figure is from ``signoff
-sim signoff/kd_msb_slice.toml skew --corner tt,ss_hot,ss_cold,ff_cold -j 2``
-on a copy of the same tree with the loop drawn.
+``b1`` of cell 3, six arms of 28 um, 1.2 um wide, over that side's PMOS row,
+176 um in all. It raises the wiring of ``b1`` from 3.75 to 10.16 fF in the
+extracted netlist of a patched copy. Because ``b1`` is driven from ``qa``, the
+load sits after the cross-coupling and delays ``gb`` alone. The ``faults``
+check of ``signoff run signoff/kd_msb_slice.toml`` plants the patch in a copy,
+runs ``make layout`` there and expects the skew row to fail, which it can
+judge because the slice without the fault meets the row at all four corners.
 
-Note that the same run cannot count the fault as caught. Its ``faults`` check
-fails with "spec:skew fails without the fault too", because the slice without
-the fault misses the skew row at three corners. The check can judge the fault
-once the final-stage trim brings the row within 5 ps.
+The figures below are from ``signoff sim signoff/kd_msb_slice.toml skew
+--corner tt,ss_cold,ss_hot,ff_cold`` on a copy of commit ``144acfe`` with the
+patch applied and ``make layout`` run, on the extracted slice. The columns
+without the fault are cell 3 of the run in the previous section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without fault, rising / falling (ps)
+     - With fault, rising / falling (ps)
+     - Row with fault (ps, ≤ 5)
+   * - tt
+     - −1.85 / +2.01
+     - −7.11 / −3.00
+     - 7.11
+   * - ss_hot
+     - −1.11 / +1.48
+     - −9.64 / −6.92
+     - 9.64
+   * - ss_cold
+     - −2.97 / +3.41
+     - −11.54 / −4.90
+     - 11.54
+   * - ff_cold
+     - −0.02 / +0.08
+     - −3.50 / −3.25
+     - 3.50
+
+The meander moves the skew of cell 3 by 5.0 to 5.3 ps at tt, 8.3 to 8.6 ps at
+the slow corners and 3.3 to 3.5 ps at ff_cold, so the row fails at three of
+the four corners. It was sized so that the row reads more than 10 ps at some
+corner. In the same bench on patched copies, a meander of 117 um, 1.2 um wide
+in four arms, added about 6.5 ps (9.60 ps at ss_cold), and one of 65 um,
+0.8 um wide, about 3.4 ps (6.34 ps at ss_cold).
 
 The complement taken through one more inverter, as in the older latch, is
 planted in both views by ``tests/faults/fault_latch_extra_inverter.patch``
-(``cells/kd_lds.sp`` and the layout script). Its ``gb`` buffer starts from
-``qb`` through the extra inverter ``xqi`` instead of from ``qa``, and its
-complement half is drawn as a second subcell with one more column, which
-widens the pitch to 48.4 um. With it applied and ``make layout`` run in a
-copy of commit ``dbb1521``, DRC finds no violation, LVS still matches
-(357 devices), and ``signoff sim signoff/kd_msb_slice.toml skew --corner
-tt,ss_hot,ss_cold,ff_cold -j 2`` gave −25.44, −44.23, −43.97 and −17.48 ps on
-the extracted slice.
+(``cells/kd_lds.sp`` and the layout script), and is judged by the skew row of
+``signoff/kedrin.toml``. Its ``gb`` buffer starts from ``qb`` through the
+extra inverter ``xqi`` (7.2/3.6 um in four fingers) instead of from ``qa``,
+and its complement half is drawn as a second subcell with one more column,
+which widens the pitch to 69.8 um. With the patch applied and the slice
+redrawn in a copy of commit ``144acfe``, ``signoff run
+signoff/kd_msb_slice.toml --only drc,lvs`` finds no DRC violation, and LVS
+still matches (357 devices).
+
+Netlist of the whole DAC
+------------------------
+
+Magic extracts every finger as a device of its own. The slice's configuration
+(``signoff/kd_msb_slice.toml``) simulates that netlist, so each finger draws
+its own mismatch in the skew record. The whole DAC's configuration takes the
+same netlist with the fingers of each device joined again, because the split
+fingers doubled the sine's CPU time (``doc/failures/sine_cpu_time.rst``).
+``make layout`` writes it to ``build/layout/kd_msb_slice.merged.spice`` with
+``layout/merge_fingers.py``, which joins devices that share model, length,
+gate, bulk and both channel nets, adds their widths and junction areas, and
+keeps every capacitor and net. It holds 336 transistors and Magic's 1,164
+capacitors.

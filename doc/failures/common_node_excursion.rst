@@ -98,3 +98,20 @@ steps, latch and sine runs at all four corners. The crossings must be run
 again too, because the final PMOS also centres the sf and fs crossings, and a
 52 um final PMOS once missed the skew row at sf_cold (5.96 ps,
 ``doc/crossings.rst``). This stays open until then.
+
+Adopted change
+--------------
+
+With the switch of ``doc/failures/headroom_vdsat_margin.rst`` (change E in
+10 um fingers) and the five-stage buffer of ``doc/failures/lds_buffer_balance.rst``,
+whose final stage is twice as strong as before, the reservoir was sized for the
+worst crossing. On the schematic a 1.8 pF capacitor gave 49.6 mV at ff_cold
+before the final stage was doubled, too close to 50 mV with the crossings up
+to 15 % above ff_cold. The cell now carries 2.2 pF (``cap_cmim`` 38.3 um
+square), and the middle and binary switches the same capacitor divided by
+their share of the current (137, 69, 34 and 17 fF).
+
+On the extracted slice (``signoff sim crossings/crossings.toml skew`` at the
+four corners and seven crossings, commit ``0f82fb4``), ``cn_excursion_mv``
+is 29.9 to 37.5 mV, the largest at ff_hot_low, so every corner and crossing
+holds 50 mV with 12 mV to spare.

@@ -150,3 +150,55 @@ needs the MSB slice redrawn (switches twice as wide and cascodes 1.5 times
 wider), the middle cells' dummy gate loads rescaled to the new switch, and the
 extracted skew, steps, sine and latch runs at all four corners. This stays
 open.
+Adopted change
+--------------
+
+Change E is adopted with the redrawn slice (commit ``0f82fb4``): the MSB
+switch is 280 um wide in 28 fingers of 10 um, the middle switch 17.5 um in two
+fingers, every cascode 1.5 times wider (384 um an MSB cell, ``xcr`` 96 um) and
+``xpa`` 7.2 um, ``xpc`` 24 um. The binary switches, the gate-load dummies of
+the middle and binary cells and their feedthrough trims were scaled with the
+MSB switch.
+
+A first cut drew the 280 um switch as 14 fingers of 20 um, so that the slice
+kept one switch row at its former pitch. ``signoff sim signoff/kedrin.toml
+linearity --corner ss_hot,ss_cold --samples 0`` read 74.5 mV at the MSB
+sources but only 29.0 mV at the MSB cascodes at ss_hot. The wider fingers need
+more gate drive for the same current in this kit's model, so the common node
+sits higher. With 28 fingers of 10 um the same command reads:
+
+.. list-table:: Saturation margins (mV), nominal sample, schematic, commit ``0f82fb4``
+   :header-rows: 1
+
+   * - Corner
+     - MSB source
+     - MSB cascode
+     - Middle source
+     - Middle cascode
+     - MSB switch
+   * - ss_hot
+     - 75.3
+     - 56.0
+     - 75.3
+     - 56.3
+     - 179.9
+   * - ss_cold
+     - 61.9
+     - 106.4
+     - 62.0
+     - 106.7
+     - 236.4
+
+Every source and cascode margin holds 50 mV at both slow corners in the
+nominal sample. The middle switch needed two fingers for the same reason
+(46.2 mV at its cascode with one 17.5 um finger). The longer switch row sets
+the slice's pitch at 68.0 um (63.4 um with 20 um fingers).
+
+Over the 100 fixed-seed samples of the ``dnl_yield`` row at ss_hot (the
+sign-off run of commit ``144acfe``, ``.ci/run`` in a fresh clone, schematic),
+the MSB sources keep 66.9 to 82.9 mV and the middle sources 65.7 to 82.5 mV.
+The cascodes keep 46.2 to 63.5 mV (MSB, mean 56.4, sigma 3.6) and 45.0 to
+62.3 mV (middle, mean 55.6, sigma 3.6), and 8 of the 100 samples have a
+cascode under 50 mV. The nominal sample meets the plan's 50 mV, and a part
+falls short of it at ss_hot in about one case in twelve. That stays in
+``signoff/pending`` (``saturation_margins``).

@@ -110,3 +110,30 @@ CI with the model, decoder and flow benches (commit ``fe32b06``) took 34.5
 minutes on 8 cores, of which the whole DAC's rows took 1818 s. The four sine
 runs set that time. The model bench runs the steps deck on the whole DAC at
 tt only, and the decoder and flow benches take about a minute together.
+
+Redrawn slice
+-------------
+
+The redrawn slice has four-finger buffer stages, a final stage of 28 fingers
+and switches of 28 fingers, and Magic's netlist of it holds 1,414 transistors
+against the schematic's 336. In the CI run of commit ``144acfe`` (``.ci/run``
+in a fresh clone, beside two mismatch records at the lowest priority) every
+sine corner had used 55 CPU-minutes after 61 minutes and none had finished,
+against 29 to 59 minutes a corner before. The model bench's steps run on the
+whole DAC hit that bench's 10-minute limit, and the run was stopped. The
+fingers of one device lie in parallel between the same nets, so the whole
+DAC's configuration now takes Magic's netlist with the fingers of each device
+joined again (``layout/merge_fingers.py``, run by ``make layout``): 336
+transistors, every one of Magic's 1,164 capacitors and every net kept, through
+signoff's ``extracted`` key, which requires the netlist to match the
+schematic. The slice's own configuration and the skew mismatch record keep
+Magic's netlist, because there each finger draws its own mismatch.
+
+The joined netlist is not exactly equal to the split one. The kit's model
+treats a device of many fingers with its finger count, where Magic's split
+gives every finger the geometry of a lone device. On commit ``6c14315`` the
+skew bench reads 0.57, 1.42, 0.44 and 0.59 ps at tt, ss_hot, ss_cold and
+ff_cold with the joined netlist, against 2.01, 1.48, 3.41 and 0.08 ps with
+Magic's, and the clock reaches the gates about 33 ps earlier at tt. Both hold
+the 5 ps row, and the row of the slice's configuration is judged on Magic's
+netlist. SINE_CPU_SENTENCE

@@ -134,3 +134,190 @@ sigma, so the nominal skew there must come down as well.
 Note that sample N has the same seed at every corner, so the four corners
 hold the same 30 mismatch draws and not 120 independent ones. Sample 23 is
 the worst at tt, ss_cold and ss_hot, each time on the falling edge of cell 0.
+
+Where the spread comes from
+---------------------------
+
+The spread was taken apart on the schematic of the first five-stage cell
+(stages of 1.8, 4.4, 11, 13.5 and 65 um of PMOS, each one device), at tt, with
+20 fixed-seed samples of the skew bench a run. The kit's mismatch was switched
+off (``mm_ok=0``) on every device of ``kd_lds`` outside one group at a time.
+
+.. list-table:: Sigma of the signed skew per edge, mismatch in one group only
+   :header-rows: 1
+
+   * - Group with mismatch
+     - Rising (ps)
+     - Falling (ps)
+   * - Every device
+     - 4.14
+     - 4.11
+   * - Buffer stages 1 to 5
+     - 3.88
+     - 3.81
+   * - Stage 1 only
+     - 2.10
+     - 1.97
+   * - Stage 2 only
+     - 1.63
+     - 1.73
+   * - Stage 3 only
+     - 1.18
+     - 1.22
+   * - Stages 4 and 5 only
+     - 2.57
+     - 2.40
+   * - Transmission gates, true inverters, weak latch
+     - 0.80
+     - 0.76
+   * - Master and slave clock inverters
+     - 0.46
+     - 0.46
+   * - None in ``kd_lds`` (array, bias, clock driver)
+     - 0.14
+     - 0.17
+
+A 10 mV gate offset on one device at a time (a series source in a copy of the
+cell) gave 1.0 to 1.2 ps on one edge for each stage-1, stage-2 and stage-4
+device and for the final stage, 0.8 ps for stage 3, 0.6 ps for the PMOS
+transmission-gate half, and 0.3 ps or less for the other write-path devices
+and the local clocks. The kit's threshold mismatch alone, weighted with those
+sensitivities, accounts for about 1.9 ps per edge, half of what the samples
+show. The rest is the kit's mobility error and its length and width error.
+The last two are drawn once an instance (2 nm and 4 nm, whatever the size)
+and do not fall with gate area.
+
+Attempts
+--------
+
+Each row below is a copy of that cell with one change, 20 samples at tt on the
+schematic, and every one was run.
+
+.. list-table:: Sigma per edge (ps) against the change
+   :header-rows: 1
+
+   * - Change
+     - Rising
+     - Falling
+   * - None
+     - 4.14
+     - 4.11
+   * - Stages 1 to 4 at 0.18 um length, widths kept in ratio
+     - 3.50
+     - 3.60
+   * - The same, with the write path and weak latch at 0.18 um
+     - 3.47
+     - 3.55
+   * - Cross-coupled inverter pair on ``ga`` and ``gb``, 20 % of the final stage
+     - 3.49
+     - 3.28
+   * - The same pair at 40 %
+     - 3.15
+     - 2.91
+   * - Every device twice as wide
+     - 3.12
+     - 3.07
+   * - Twice as wide, stages 1 and 2 at 0.18 um
+     - 2.88
+     - 2.78
+   * - Stages 1 to 4 at 0.26 um, twice as wide
+     - 3.64
+     - 3.75
+   * - Stage 1 4 times, stage 2 3 times, stages 3 and 4 twice, final 1.5 times as wide, write path twice
+     - 2.72
+     - 2.71
+   * - Every device as two instances of its present size
+     - 2.41
+     - 2.66
+   * - Stages 1 and 2 as four instances, stages 3 and 4 as four instances of half their size, final stage as five PMOS and four NMOS instances, write path as two
+     - 1.69
+     - 1.98
+   * - The same with six instances
+     - 1.61
+     - 1.52
+
+Wider devices alone helped little, because the length error stays and the
+latch node and stage outputs slow down under the larger gates. Longer channels
+slowed every edge by as much as they cut the threshold error. Cross-coupling
+the outputs fights drivers of 65 um and moved little. Separate instances
+average the length and width errors, and four of them for stages 1 to 4 cut
+sigma to about 1.8 ps. Six gave only 0.2 ps more for half as much again of
+latch-node load, so the cell keeps four.
+
+The cell as adopted (commit ``b88052d`` and after) draws each of stages 1 to 4
+as four narrow fingers (``xa1_p`` 7.2 um in four fingers, and so on), and the
+write path as single devices of twice the former width. Magic extracts every
+finger as its own device, so on the drawn slice each finger carries its own
+length, width and threshold error, as the separate instances did. The schematic
+gives the fingers of one device a single draw and overstates the spread.
+
+Record on the redrawn slice
+---------------------------
+
+The redrawn slice (commit ``0f82fb4``, whose drawing equals that of every
+later commit here) was run with ``make skew-mismatch
+SKEW_CORNERS=tt SKEW_SAMPLES=100 SKEW_JOBS=3`` and ``make skew-mismatch
+SKEW_CORNERS=ss_cold,ff_cold SKEW_SAMPLES=30 SKEW_JOBS=2``. At that commit the
+target ran ``signoff sim signoff/kedrin.toml skew``, which then simulated
+Magic's own extraction with every finger a device. The target now runs the
+slice's configuration, which simulates the same netlist. Both runs shared the
+machine with a CI run at higher priority and were stopped before they ended.
+The summary was read with ``python3 -m kedrin.skew_records`` on the samples
+that had finished, which are seeds 1 to 59 at tt, 1 to 30 at ss_cold with
+seed 13 lost (its run was stopped by the bench's time limit while it waited
+for the processor, and the script counts it as a miss), and 1 to 8 at
+ff_cold. The 100 samples at tt and the full 30 at ff_cold are owed.
+
+.. list-table:: Skew under mismatch on the redrawn, extracted slice
+   :header-rows: 1
+
+   * - Corner
+     - Samples within 5 ps
+     - Rising mean (ps)
+     - Rising sigma (ps)
+     - Falling mean (ps)
+     - Falling sigma (ps)
+     - Worst (ps), seed
+     - Nominal (ps)
+     - Sigma budget (ps)
+   * - tt
+     - 30 of 59
+     - -1.88
+     - 1.65
+     - +2.16
+     - 1.71
+     - 6.87, 59
+     - 2.01
+     - 1.11
+   * - ss_cold
+     - 0 of 30 (29 read)
+     - -2.86
+     - 2.73
+     - +3.36
+     - 2.63
+     - 9.94, 28
+     - 3.41
+     - 0.59
+   * - ff_cold
+     - 8 of 8
+     - +0.27
+     - 1.20
+     - +0.03
+     - 1.15
+     - 2.84, 6
+     - 0.08
+     - 1.82
+
+Sigma per edge fell from 2.92 and 3.06 ps to 1.65 and 1.71 ps at tt, and from
+4.88 and 5.14 ps to 2.73 and 2.63 ps at ss_cold, close to what the schematic
+attempts predicted. The worst skew of a sample averages 4.96 ps at tt
+(6.04 ps before) and 7.75 ps at ss_cold (10.06 ps before). The plan's counts
+are still missed, because the nominal skew takes most of the 5 ps. Every edge's
+mean sits within 0.2 ps of the nominal run. The final PMOS centres the rise
+against the fall between ss_cold and ff_hot_low, and it leaves 2.0 ps at tt and
+3.4 ps at ss_cold (``doc/failures/lds_buffer_balance.rst``). With the nominal
+at zero, the measured sigma would give about 95 to 98 of 100 samples within 5 ps
+at tt, but ss_cold would still need a sigma of 1.85 ps or less. Meeting both
+needs the nominal balance of ss_cold against ff_hot_low first, and then about
+twice the present gate area or instance count in stages 1 to 4 for ss_cold.
+This stays in ``signoff/pending``.

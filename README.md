@@ -30,16 +30,17 @@ fed from the source gate line sets the cascode gates.
 
 ## Results
 
-The MSB slice is drawn (`layout/kd_msb_slice.py`), clean in the kit's DRC and
-matched in LVS (315 devices), and its extracted netlist (capacitance only,
-1117 fF of wiring) stands in the whole DAC wherever a bench uses the slice.
-Every other block is simulated as its schematic. The transistor figures below
-come from the CI run of commit `208bc49` (`.ci/run` in a fresh clone), read
-from its sign-off report; no circuit has changed since. The model, decoder and
-flow figures come from `signoff sim signoff/kedrin.toml BENCH` on commit
-`e5ed476` (model, at tt, ss_hot and ff_cold), `4745f46` (decoder) and `e3e7308`
-(flow). The datasheet,
-`doc/datasheet.rst`, has every row with its run and the main curves.
+The MSB slice is drawn (`layout/kd_msb_slice.py`), 476.0 by 68.6 µm, clean in
+the kit's DRC and matched in LVS (343 devices). Magic extracts every finger as
+a device of its own (1,414 transistors and 1,164 capacitors, 2,188 fF of
+wiring, capacitance only). The slice's own configuration simulates that
+netlist. The whole DAC simulates it with the fingers of each device joined
+again (`layout/merge_fingers.py`, 336 transistors, every capacitor and net
+kept), because the split fingers doubled the sine's CPU time. Every other
+block is simulated as its schematic. The figures below come from the CI run of
+commit `CI_COMMIT` (`.ci/run` in a fresh clone), read from its sign-off report.
+The datasheet, `doc/datasheet.rst`, has every row with its run and the main
+curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -66,22 +67,32 @@ flow figures come from `signoff sim signoff/kedrin.toml BENCH` on commit
 
 The sine spectrum integrates the simulator's points exactly. It used to
 resample the output at 64 points a sample, which aliased the 100 ps switching
-glitches and read 51.8 to 65.0 dBc from the same runs
-(`doc/failures/sine_extracted_slice.rst`). The schematic slice gives 70.89 dBc
-and 62.28 dB at tt, and a rerun at reltol 1e-4 moved the rows by at most
-0.43 dB (`doc/failures/sine_cpu_time.rst`). The slow corners hold both rows
-with more than 9 dB to spare, though the smallest source or cascode
-saturation margins there (28.4 mV at ss_hot, 25.9 mV at ss_cold) stay under
-the plan's 50 mV (`signoff/pending`).
+glitches (`doc/failures/sine_extracted_slice.rst`).
 
-The skew row is judged on the nominal slice; the seven crossings give 0.99 to
-4.77 ps (`doc/crossings.rst`). Over 30 mismatch samples at tt on the extracted
-slice the worst skew of the seven cells was 4.22 to 9.96 ps, mean 6.04 ps,
-σ 1.31 ps (`doc/failures/skew_mismatch.rst`). On the schematic the middle and
-4 LSB cells step within 10 ps of the MSB cells at every corner, and the 1 LSB
-cell 11 to 17 ps early. With the slice extracted the slow corners miss that
-10 ps (`steps` bench, `doc/failures/segment_timing.rst`). The slice's
-floorplan and extracted figures are in `doc/layout.rst`.
+Each buffer in the latch cell has five stages and is driven from the opposite
+latch node, so both switch gates see three PMOS-driven and three NMOS-driven
+edges (`doc/failures/lds_buffer_balance.rst`). On Magic's netlist of the slice
+the nominal skew is 2.01, 1.48, 3.41 and 0.08 ps at tt, ss_hot, ss_cold and
+ff_cold, and at most 2.85 ps at the seven crossings (`doc/crossings.rst`). The
+kit draws one length and width error a device, whatever its size, and those
+errors set most of the skew of a part. Buffer stages 1 to 4 are therefore
+drawn as four narrow fingers, which the extraction makes separate devices.
+Over mismatch samples on Magic's netlist the worst skew of the seven cells is
+within 5 ps in 30 of 59 samples at tt and in none of 30 at ss_cold, with a
+sigma of 1.7 and 2.7 ps per edge (3.0 and 5.0 ps before), so a part shows 3.5
+to 7 ps at tt. The plan's 95 of 100 is missed, because the nominal skew takes
+most of the room (`doc/failures/skew_mismatch.rst`).
+
+The MSB switch is 280 µm in 28 fingers of 10 µm and the cascodes 1.5 times
+wider, which keeps every source and cascode 50 mV above saturation at both
+slow corners in the nominal sample (8 of 100 mismatch samples at ss_hot keep
+45 to 50 mV at a cascode, `doc/failures/headroom_vdsat_margin.rst`). A 2.2 pF
+reservoir holds the common node's rise to 37.5 mV at the worst crossing
+(`doc/failures/common_node_excursion.rst`). NMOS pass gates, as the published
+cell has them, still write the latch at 1.08 V, but skew the switch gates by
+28.7 to 85.0 ps on the schematic, so Kedrin keeps its transmission gates (`make published-latch`,
+`doc/datasheet.rst`). The slice's floorplan and extracted figures are in
+`doc/layout.rst`.
 
 ![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
 
@@ -93,20 +104,9 @@ bias and array, which is an estimate for a clocked circuit. It takes every
 parameter from block simulations at the corner it runs. The single-ended HD2
 is wholly common-mode: the on switches add output capacitance that grows with
 code and output voltage, so each transition moves a charge that follows
-x(1−x). The model reads that HD2 about 2.3 to 2.8 dB stronger than the
-transistors, partly because its admittance block uses schematic switches
-while the transistors' slice is extracted (−61.17 dBc with the schematic
-slice at tt).
+x(1−x). MODEL_SENTENCE
 
-That CI run of `208bc49` took 32 minutes on 8 cores. The CI run of commit
-`fe32b06`, the first with the model, decoder and flow benches, took 34.5
-minutes, against the 30-minute aim. It reproduced every transistor figure
-above exactly, and the model, decoder and flow figures of the table, and both
-configurations ended in SIGNOFF PASS, with all four planted faults caught.
-What stays open in `signoff/pending` are figures of the plan, not rows of the
-specification: segment timing, saturation margins and common-node excursion
-at the slow corners, CPU time, and skew under mismatch, each with its note in
-`doc/failures/`.
+CI_PARAGRAPH
 
 ## Running it
 
@@ -137,12 +137,14 @@ take too long or prove a point once:
 make layout       # draws the MSB slice into build/layout/kd_msb_slice.gds and redraws its picture
 make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
 make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
-make published-latch   # the published cell's NMOS pass gates in a copy, against the transmission gates (doc/datasheet.rst)
+make published-latch   # the published cell's NMOS pass gates in a copy, against the transmission gates (doc/datasheet.rst);
+                       # PUBLISHED_SAMPLES (200) and PUBLISHED_JOBS (2) set the run
 make flow         # the decoder through the stock OpenROAD flow into build/flow (doc/flow.rst)
 make plots RUN=build/signoff/kedrin/spec   # redraws the datasheet's plots from a sign-off run
 make model-records   # the model's 1000-sample linearity and SFDR against tone frequency (doc/model.rst)
 make model-fault     # the model bench on a copy with one MSB cell of 15 units (doc/model.rst)
-make skew-mismatch   # the skew bench over 30 mismatch samples at four corners, with each corner's figures (doc/failures/skew_mismatch.rst)
+make skew-mismatch   # the skew bench over mismatch samples with the slice extracted, each corner's figures (doc/failures/skew_mismatch.rst);
+                     # SKEW_CORNERS (tt,ss_cold,ff_cold,ss_hot), SKEW_SAMPLES (30), SKEW_JOBS (4) and SKEW_RECORDS set the run
 ```
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
@@ -161,5 +163,5 @@ Items that are not met or not built yet are listed with their reasons in
 | `rtl/` | The decoder and its cosimulation wrapper |
 | `kedrin/` | Measurements, bench post-processing, the `linearity` and `decoder` command benches, and the model with its `model` bench (`kedrin/model/`) |
 | `signoff/` | The sign-off configurations of the whole DAC and of the drawn slice, the locked limits and the pending list |
-| `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and the R4 bias in `tests/patches/` |
+| `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the R4 bias and the published cell's pass gates in `tests/patches/` |
 | `doc/` | The datasheet, the model, the decoder's flow, the design review table, the slice layout, the crossings, the notes on design failures, and the plots with their generator |
