@@ -35,12 +35,16 @@ xcw_ckb0 ckb0 vssd cparasitic c=8f $ 40 um of trunk
 * Branch drivers are scaled with their loads (slice 7 cells and spine, middle 15, LSB 3),
 * so every branch has the same RC and the same edge time.
 * slice branch
-xsk1_p sk1 ck0 vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=1
-xsk1_n sk1 ck0 vssd vssd sg13_lv_nmos w=1.8u l=0.13u ng=1
+* The first stage is narrower than its share, so cks and cksb rise about 34 ps after ckmb
+* and cklb at tt. The drawn MSB latch reaches its switch gates that much sooner than the
+* middle and binary latches, which are still schematics, and the delay of this stage
+* follows theirs over the corners (steps bench). The output stage keeps the spine's edge.
+xsk1_p sk1 ck0 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xsk1_n sk1 ck0 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1
 xsk2_p cks sk1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=8
 xsk2_n cks sk1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
-xsb1_p sb1 ckb0 vddd vddd sg13_lv_pmos w=3.6u l=0.13u ng=1
-xsb1_n sb1 ckb0 vssd vssd sg13_lv_nmos w=1.8u l=0.13u ng=1
+xsb1_p sb1 ckb0 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xsb1_n sb1 ckb0 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1
 xsb2_p cksb sb1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=8
 xsb2_n cksb sb1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
 xcw_cks cks vssd cparasitic c=20f $ 100 um from the driver to the slice spine

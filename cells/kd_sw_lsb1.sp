@@ -7,11 +7,9 @@ xmb outb gb c vdda sg13_lv_pmos w=2.2u l=0.7u ng=1 $ mirror of xma
 * common-node reservoir
 xcn c vdda cap_cmim w=3.39u l=3.39u $ 17 fF, the MSB's over 128
 
-* gate load trim, on vdda as in kd_sw_mid
-xda vdda ga vdda vdda sg13_lv_pmos w=95u l=0.7u ng=8 $ the MSB gate's charge with the switch
-xdb vdda gb vdda vdda sg13_lv_pmos w=95u l=0.7u ng=8 $ mirror of xda
+* no gate-load dummies, as in kd_sw_mid
 
 * feedthrough trim, as in kd_sw_mid
-xfa outb ga outb vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 $ a minimum device on both terminals
-xfb outa gb outa vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
+xfa outb ga outb vdda sg13_lv_pmos w=0.44u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt
+xfb outa gb outa vdda sg13_lv_pmos w=0.44u l=0.13u ng=1 $ mirror of xfa
 .ends kd_sw_lsb1

@@ -7,12 +7,10 @@ xmb outb gb c vdda sg13_lv_pmos w=4.375u l=0.7u ng=1 $ mirror of xma
 * common-node reservoir
 xcn c vdda cap_cmim w=4.79u l=4.79u $ 34 fF, the MSB's over 64
 
-* gate load trim, on vdda as in kd_sw_mid
-xda vdda ga vdda vdda sg13_lv_pmos w=94u l=0.7u ng=8 $ the MSB gate's charge with the switch
-xdb vdda gb vdda vdda sg13_lv_pmos w=94u l=0.7u ng=8 $ mirror of xda
+* no gate-load dummies, as in kd_sw_mid
 
 * feedthrough trim, as in kd_sw_mid
-* Half the 4 LSB cell's trim for half its current. The steps bench does not step this cell.
-xfa outb ga outb vdda sg13_lv_pmos w=0.38u l=0.13u ng=1
-xfb outa gb outa vdda sg13_lv_pmos w=0.38u l=0.13u ng=1
+* The steps bench does not step this cell, so its trim follows the 4 LSB and 1 LSB cells'.
+xfa outb ga outb vdda sg13_lv_pmos w=0.95u l=0.13u ng=1 $ half the 4 LSB cell's trim for half its current
+xfb outa gb outa vdda sg13_lv_pmos w=0.95u l=0.13u ng=1 $ mirror of xfa
 .ends kd_sw_lsb2
