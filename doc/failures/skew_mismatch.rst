@@ -136,5 +136,5 @@ hold the same 30 mismatch draws and not 120 independent ones. Sample 23 is
 the worst at tt, ss_cold and ss_hot, each time on the falling edge of cell 0.
 
 A redesign of the cell with five-stage buffers built from narrow fingers
-roughly halved sigma per edge on its own redrawn slice, but it is not adopted,
+cut sigma per edge by 43 to 49 % on its own redrawn slice, but it is not adopted,
 because the whole DAC missed SNDR with it (``doc/failures/slice_redesign_sndr.rst``).
