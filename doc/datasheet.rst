@@ -588,12 +588,17 @@ changed or added, and why.
        29 mV.
      - ``doc/failures/headroom_vdsat_margin.rst``
    * - Middle and binary switches scaled from the MSB switch to their own
-       currents, with the MIM capacitor scaled alike, dummy gate loads on
-       ``vdda`` and a small feedthrough trim device to the opposite output
+       currents, with the MIM capacitor scaled alike, no gate-load dummies, a
+       small feedthrough trim device to the opposite output, and the slice's
+       clock branch starting about 34 ps after the others at tt
      - Dummies on the common node made it rise 280 to 430 mV, and the 1 LSB
-       cell stepped 0.87 to 1.18 ns late. A one-finger switch couples more gate
-       charge into its output than the 28-finger MSB switch.
-     - ``doc/failures/segment_timing.rst``
+       cell stepped 0.87 to 1.18 ns late. With the 280 µm MSB switch the
+       middle and binary cells stepped 132 to 204 ps after the MSB cells, and
+       the sine missed SNDR; the drawn MSB latch reaches its gates sooner than
+       the schematic latches, and a small switch couples more gate charge
+       into its output than the 28-finger MSB switch.
+     - ``doc/failures/segment_timing.rst``,
+       ``doc/failures/slice_redesign_sndr.rst``
    * - Mirrored layout of the true and complement halves, weak latch next to
        the axis
      - The first drawing put 5.5 fF of wiring on each latch node and gave
@@ -789,11 +794,13 @@ Every row of the specification is met. The items of ``signoff/pending`` are
 figures of the plan and parts not built yet, each with its note and its
 recorded attempts.
 
-- ``segment_timing``: with the slice extracted, the middle and binary cells
-  stepped up to 24.4 ps (middle) and 45.3 ps (1 LSB cell) ahead of the MSB
-  cells at ss_hot before the slice was redrawn, against the plan's 10 ps
-  (``steps`` bench, ``doc/failures/segment_timing.rst``). It closes when the
-  middle and binary cells are drawn.
+- ``segment_timing``: the plan judges it with every switch cell drawn. On
+  the present netlist (the slice extracted, the middle and binary cells as
+  schematics) every segment steps within 10 ps of the MSB cells at the four
+  corners, 9.9 ps at the worst (middle cell, ss_cold; ``steps`` bench, commit
+  ``b988513``), with the slice's clock branch delayed and the feedthrough
+  trims set for the schematic latches. Both are set again when the middle
+  and binary cells are drawn (``doc/failures/segment_timing.rst``).
 - ``saturation_margins``: met in the nominal sample at both slow corners, but
   8 of the 100 mismatch samples at ss_hot keep less than 50 mV at a cascode
   (45.0 mV at the least, ``doc/failures/headroom_vdsat_margin.rst``).

@@ -307,13 +307,20 @@ and the work on them found F7 to F9.
      - ``make published-latch`` (``doc/datasheet.rst``).
    * - F9
      - The drawn slice's clock spine slowed the MSB cells against the middle
-       and binary cells, which are still schematics.
+       and binary cells, which are still schematics. With the redrawn slice
+       and its 2.75 times wider branch driver it turned round: the MSB cells
+       stepped 132 to 204 ps before the others, and the whole DAC missed
+       SNDR (47.96 to 48.58 dB).
      - serious
-     - The slice's branch driver in ``kd_clkdrv`` is 2.75 times wider for the
-       longer spine of the redrawn slice. Segment timing is closed when the
-       middle and binary cells are drawn.
-     - The ``steps`` bench, and ``branch_skew_ps`` of the ``skew`` bench
-       (``doc/failures/segment_timing.rst``).
+     - The middle and binary switches lose their gate-load dummies and get
+       retrimmed feedthrough, and the slice's branch starts about 34 ps after
+       the others at tt, a delay that follows the latch path over the
+       corners. Every segment now steps within 10 ps of the MSB cells at the
+       four corners on this netlist; it is set again when the middle and
+       binary cells are drawn.
+     - The ``steps`` bench at four corners
+       (``doc/failures/segment_timing.rst``,
+       ``doc/failures/slice_redesign_sndr.rst``) and the ``sine`` rows.
 
 Planted faults
 --------------

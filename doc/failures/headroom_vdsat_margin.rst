@@ -158,7 +158,9 @@ switch is 280 um wide in 28 fingers of 10 um, the middle switch 17.5 um in two
 fingers, every cascode 1.5 times wider (384 um an MSB cell, ``xcr`` 96 um) and
 ``xpa`` 7.2 um, ``xpc`` 24 um. The binary switches, the gate-load dummies of
 the middle and binary cells and their feedthrough trims were scaled with the
-MSB switch.
+MSB switch. That left the segments stepping 132 to 204 ps apart and the sine
+missing SNDR; commit ``b988513`` drops the dummies and retrims the
+feedthrough and the slice's clock branch (``doc/failures/segment_timing.rst``).
 
 A first cut drew the 280 um switch as 14 fingers of 20 um, so that the slice
 kept one switch row at its former pitch. ``signoff sim signoff/kedrin.toml

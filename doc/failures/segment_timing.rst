@@ -508,3 +508,142 @@ slow corners is the middle and LSB cells stepping early, as the gate
 crossings above show. The model takes each segment's delays from the same
 deck (``doc/model.rst``), and the ``sine`` rows hold at both slow corners
 with more than 13 dB to spare.
+
+The redesigned cells
+--------------------
+
+The five-stage latch cell, the 280 um MSB switch with its 2.2 pF reservoir,
+and the redrawn slice (``doc/failures/slice_redesign_sndr.rst``) came with
+the middle and binary switches scaled to the new MSB switch, their dummies
+and feedthrough trims simply doubled, and the slice's clock branch made
+2.75 times wider. The ``steps`` bench was not rerun before the CI run, which
+missed SNDR. Rerun afterwards on the redesign (commit ``cbdc279``, the whole
+DAC with the slice's extraction, fingers joined), ``signoff sim
+signoff/kedrin.toml steps --corner C`` gave at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, tt, up step
+     - Clock branch rises (ps)
+     - Gates cross (ps)
+     - Centroid (ps)
+     - Glitch area (ps)
+   * - MSB cell 0
+     - 533.6
+     - 818.1
+     - 1459.2
+     - −317
+   * - Middle cell 7
+     - 528.2
+     - 872.8
+     - 1591.2
+     - −385
+   * - 4 LSB cell
+     - 524.5
+     - 862.0
+     - 1643.4
+     - −429
+
+The glitch area is the integral of the normalized step where it is below
+zero in its first 1.2 ns, the gate feedthrough that swings the output the
+wrong way; it was read from the run folder with the functions of
+``kedrin.post.steps``. So the middle and LSB cells stepped 132 to 189 ps
+after the MSB cell at every corner (middle 135.6 / 141.5 / 145.2 / 135.1 ps,
+1 LSB 189.1 / 181.0 / 185.6 / 204.3 ps at tt / ss_hot / ss_cold / ff_cold).
+Two parts add up: their gates crossed 44 to 55 ps after the MSB gates, with
+the clock branches within 10 ps of each other, because the drawn MSB latch
+is faster than the schematic latch of the middle and binary cells; and their
+feedthrough charge, per unit of current, was 68 to 112 ps of the step more
+than the MSB cell's.
+
+Attempts, each on a copy of ``cbdc279`` with the cells changed, the worst
+direction's lag of middle / 4 LSB / 1 LSB against MSB cell 0 (a negative
+sign where the cells step early):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (ps)
+     - ss_hot (ps)
+     - ss_cold (ps)
+     - ff_cold (ps)
+   * - A. Dummies 25 % narrower (66, 70 and 73 um)
+     - 133.8 / 185.8 / 186.6
+     -
+     -
+     -
+   * - B. Dummies halved (44, 48 and 51 um)
+     - 135.3 / 184.0 / 183.2
+     -
+     -
+     -
+   * - C. Feedthrough trims doubled (3, 1.5 and 0.4 um)
+     - 35.2 / 89.8 / 60.1
+     -
+     -
+     -
+   * - D. Trims interpolated from C (3.54, 2.19, 1.09 and 0.52 um)
+     - −4.6 / −7.2 / −8.8
+     - 31.5 / 26.5 / 26.4
+     - 36.2 / 31.8 / 32.1
+     - −34.9 / −30.1 / −35.0
+   * - E. D with the slice branch's first stage at 1.2 / 0.6 um
+     - −123.0 / −122.9 / −124.8
+     -
+     -
+     -
+   * - F. D without dummies
+     - −12.8 / −10.4 / −13.3
+     -
+     - 31.2 / 22.3 / 23.3
+     - −30.0 / −27.8 / −29.6
+   * - G. F with the slice branch's first stage at 2.4 / 1.2 um and trims
+       2.96, 1.9, 0.95 and 0.44 um
+     - −3.0 / −4.4 / −4.2
+     - −3.1 / −7.8 / −7.2
+     - 12.6 / −4.4 / 3.1
+     - −1.2 / 4.9 / 9.2
+   * - H. G with the middle trim at 3.01 um (adopted, commit ``b988513``)
+     - −6.4 / −4.4 / −4.2
+     - −5.8 / −7.8 / −7.2
+     - 9.9 / −4.4 / 3.1
+     - −5.3 / 4.9 / 9.2
+
+A and B show that the dummies hardly set the gate crossing: halving them
+moved it by 10 ps. D shows that trims alone align tt only, because the gate
+crossing's lag grows with the corner (38, 55 and 77 ps at ff_cold, tt and
+ss_cold) while the feedthrough charge does not. E shows the slice branch's
+first stage as the lever for the gate crossing: a third of its width made
+``cksb`` 81 ps later and ``ckmb`` 22 ps earlier, as ``ck0`` carries less load.
+The dummies cost about 1 mW in the sine at tt (4.9 middle toggles a sample at
+200 MS/s on 2 × 88 um of inverted gate) and are dropped.
+
+In H the slice's branch starts about 34 ps after the middle and LSB branches
+at tt, and the gates of every segment cross within 15 ps of each other; this
+delay scales with the corner as the latch path does. The trims then cancel
+the feedthrough charge, which does not. Every segment steps within 10 ps of
+the MSB cell at the four corners, the plan's aim, on this netlist: the slice
+extracted with its fingers joined, the middle and binary cells and the clock
+driver still schematics. The branch delay and the trims stand for the latch
+wiring of the middle and binary cells, so they are set again when those cells
+are drawn. The slice's own skew moved from 2.01 to 2.07 ps at tt and from
+3.41 to 3.42 ps at ss_cold (``signoff sim signoff/kd_msb_slice.toml skew``).
+
+The alignment holds on the netlist that the whole DAC simulates, the slice's
+extraction with the fingers of each device joined (``layout/merge_fingers.py``).
+With Magic's netlist, where every finger is a lone device, the same ``steps``
+run at tt (commit ``b988513``, the ``extracted`` key removed from a copy of
+``signoff/kedrin.toml``) puts the MSB gates' crossing 37 ps later and the MSB
+step 174 ps later, so the middle and binary cells read 150 to 161 ps early.
+Most of it is the switch's gate-to-drain charge. In a bench of the MSB switch
+alone at tt (source 0.65 V, drain 0.2 V, gate stepped from 1.2 to 0.5 V in
+50 ps, so the device stays off), the drain takes 61.5 fC from 28 devices of
+10 um and 42.6 fC from one device of 280 um in 28 fingers; the kit's model
+gives a one-finger device 0.22 fC/um and a multi-finger device 0.84, 0.76 and
+0.69 times that at 2, 4 and 28 fingers, whatever the junction areas. The
+middle and binary switches are schematics with the multi-finger model, so the
+trims are set where every switch uses the same model. Which of the two the
+silicon follows is not settled by any run here; it is settled for this DAC
+when the middle and binary cells are drawn and extracted the same way.

@@ -2,10 +2,10 @@ Redesigned latch cell misses SNDR in the whole DAC
 ===================================================
 
 A redesign of the latch cell, the MSB switch and the slice was built to close
-the plan's figures for skew under mismatch, headroom and the common node. It
-is kept on the branch ``slice-parts`` (commit ``6c14315`` for the circuits,
-``cbdc279`` with its documents) and is not adopted, because the whole DAC
-misses the specification's SNDR row with it.
+the plan's figures for skew under mismatch, headroom and the common node. Its
+first build (commit ``6c14315`` for the circuits, ``cbdc279`` with its
+documents) missed the specification's SNDR row in the whole DAC. The cause
+was segment timing, and the fix is commit ``b988513``.
 
 What the redesign changed
 -------------------------
@@ -70,15 +70,43 @@ glitch energy, not in the balance of each cell. The model bench of the same
 run read the step of MSB cell 0 about 120 ps before that of middle cell 7 at
 tt (on-centroids 1.336 and 1.458 ns), and its own SFDR fell to 56.4 dBc.
 
-Cause, as far as it is known
-----------------------------
+Cause
+-----
 
-The segments no longer step together. The redesign changed the MSB cell's
-output step (a switch twice as wide with a reservoir almost four times as
-large) and the slice's clock branch, while the middle cells kept their own
-branch and a switch scaled from the new MSB switch. The ``steps`` bench was
-not run on the redesign before the CI run, and the skew bench's
-``branch_skew_ps`` (8 to 11 ps) measures only the clock, not the output step.
-The next step is the ``steps`` bench on the redesign at tt and ss_hot, to
-find which part of the 120 ps is the clock branch, the gate edge and the
-common node, before the redesign can be adopted.
+The segments no longer stepped together. The ``steps`` bench, rerun on the
+first build, put the middle and binary cells' output steps 132 to 204 ps
+after the MSB cell's at the four corners. Their gates crossed 44 to 55 ps
+after the MSB gates at tt: the drawn MSB latch is faster than the schematic
+latch of the middle and binary cells, and the slice's wider clock branch did
+not make up for it. Their gate feedthrough, per unit of current, was also
+larger than the MSB cell's, because the dummies and feedthrough trims had
+been doubled with the switch rather than trimmed again. The model confirms
+the cause: with its MSB delays moved 130 ps later, the parameters of the
+failed run give 71.2 dBc SFDR and 62.2 dB SNDR instead of 56.4 and 48.9
+(``kedrin.model.bench.figures`` on that run's ``model_parameters.json``).
+The skew bench's ``branch_skew_ps`` measures the clock branches only, which
+were within 11 ps of each other, so it did not show the lag.
+
+Fix
+---
+
+Commit ``b988513`` drops the gate-load dummies of the middle and binary
+switches, retrims their feedthrough (3.01, 1.9, 0.95 and 0.44 um), and
+narrows the first stage of the slice's clock branch to 2.4 / 1.2 um, so that
+``cksb`` rises about 34 ps after ``ckmb`` at tt and the gates of every
+segment cross together at every corner. Every segment then steps within
+10 ps of the MSB cell at the four corners (``doc/failures/segment_timing.rst``,
+which keeps the eight attempts). The dummies' gate charge also cost about
+1 mW in the sine at tt.
+
+Result
+------
+
+``signoff sim signoff/kedrin.toml sine --corner tt`` on commit ``b988513``
+(the whole DAC in transistors with the slice extracted, fingers joined) gives
+71.49 dBc SFDR and 62.16 dB SNDR, against 71.26 dBc and 62.51 dB for the
+cell before the redesign, with 5.04 mW at tt (6.11 mW in the first build).
+The differential HD2 is −105.8 dBc. The single-ended HD2 is −56.2 dBc,
+against −62.6 dBc before: the switches twice as wide add output capacitance
+that grows with code, and it is common-mode, so it cancels in the differential output (no limit). The
+figures at the other corners are those of the CI run in the README.
