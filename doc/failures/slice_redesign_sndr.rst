@@ -110,3 +110,19 @@ The differential HD2 is −105.8 dBc. The single-ended HD2 is −56.2 dBc,
 against −62.6 dBc before: the switches twice as wide add output capacitance
 that grows with code, and it is common-mode, so it cancels in the differential output (no limit). The
 figures at the other corners are those of the CI run in the README.
+
+Power
+-----
+
+The plan asks for at most 5 mW at tt. The sine at tt of commit ``b988513``
+takes 5.04 mW: 2.65 mW from ``vdda`` and 2.38 mW from ``vddd``, read from the
+run's supply currents over the 128 samples. The first build took 6.11 mW,
+with 3.46 mW from ``vddd``; the gate-load dummies of the middle and binary
+switches were inverted MOS capacitors on a gate that toggles about 4.9 times
+a sample in the middle segment, and dropping them saved 1.07 mW. The cell
+before the redesign took 4.37 mW. The remaining rise is in the latch cells:
+all 25 have the five-stage buffer whose final stage (122 / 56 um) is sized
+for the 2 pF MSB switch gate, while the middle and binary switches are 2.2 to
+17.5 um. A final stage sized for them is the lever. It changes their gate
+edges, so it is set with their branch timing and trims when those cells are
+drawn; until then the 5 mW stands in ``signoff/pending``.
