@@ -119,7 +119,8 @@ takes 5.04 mW: 2.65 mW from ``vdda`` and 2.38 mW from ``vddd``, read from the
 run's supply currents over the 128 samples. The first build took 6.11 mW,
 with 3.46 mW from ``vddd``; the gate-load dummies of the middle and binary
 switches were inverted MOS capacitors on a gate that toggles about 4.9 times
-a sample in the middle segment, and dropping them saved 1.07 mW. The cell
+a sample in the middle segment, and commit ``b988513``, which drops them
+and changes the trims and the slice's branch, takes 1.07 mW less. The cell
 before the redesign took 4.37 mW. The remaining rise is in the latch cells:
 all 25 have the five-stage buffer whose final stage (122 / 56 um) is sized
 for the 2 pF MSB switch gate, while the middle and binary switches are 2.2 to
