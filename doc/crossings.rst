@@ -309,6 +309,66 @@ no figure, so the table takes those three from the ``0f82fb4`` run.
 No block stopped working and no row was missed at a crossing. The nominal
 skew holds the plan's 3 ps at every crossing, and ss_cold, a sign-off corner,
 reads 3.41 ps (``doc/failures/lds_buffer_balance.rst``). The common node
-rises at most 37.5 mV, within the plan's 50 mV everywhere. The switch keeps
+rises at most 37.5 mV, within the plan's 50 mV everywhere.
+
+Commit ``b988513`` changed the slice's clock branch in ``kd_clkdrv``, which the
+skew bench includes (``doc/failures/segment_timing.rst``); the latch cell and
+the slice did not change. The skew bench was run again at the seven
+crossings on Magic's netlist of the slice (``signoff sim
+crossings/crossings.toml skew`` on a copy of commit ``931eed2`` with the
+``extracted`` key removed, which equals ``b988513`` in every circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, commit ``b988513``
+     - ff_hot_low
+     - ss_hot_highres
+     - ff_cold_lowres
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+   * - ``skew.skew_ps`` (≤ 5)
+     - 2.62
+     - 2.59
+     - 0.34
+     - 1.77
+     - 0.67
+     - 1.69
+     - 0.92
+   * - ``skew.cn_excursion_mv``
+     - 37.6
+     - 30.0
+     - 37.6
+     - 33.4
+     - 35.0
+     - 31.5
+     - 32.6
+   * - ``latch.failed_writes`` (= 0, no mismatch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``latch.rise_margin_mv``
+     - 386.9
+     - 348.5
+     - 469.3
+     - 365.4
+     - 378.1
+     - 332.6
+     - 347.6
+
+The latch bench, which also hangs on the clock driver, ran at the same
+crossings with ``signoff sim crossings/crossings.toml latch --samples 0``
+in the same copy. The nominal skew stays within 3 ps and the common node
+within 50 mV at every crossing. At the sign-off corners the skew bench on
+Magic's netlist gives 2.07 ps at tt and 3.42 ps at ss_cold. The stability,
+start-up and linearity crossings were not run again: their benches run no
+clock, and this commit changed only the clock driver and the switches'
+gate-side devices, which carry no current at rest. The switch keeps
 96.6 mV of saturation margin at ff_hot_low, and its threshold (368 mV there)
 lies inside the plan's window of 0.32 to 0.49 V.
