@@ -809,10 +809,11 @@ recorded attempts.
   (``doc/failures/lds_buffer_balance.rst``).
 - ``bench_cpu_time``: CPU_LINE
 - ``skew_mismatch``: over mismatch samples on Magic's netlist of the slice the
-  worst skew of the seven cells is within 5 ps in 30 of 59 samples at tt and
-  in none of 30 at ss_cold, so you should expect 3.5 to 7 ps at tt and 6 to
-  10 ps at ss_cold in a given part, although the nominal row is met
-  (``doc/failures/skew_mismatch.rst``).
+  worst skew of the seven cells is within 5 ps in 52 of 100 samples at tt,
+  in none of 30 at ss_cold and in all 30 at ff_cold, so you should expect
+  2.9 to 6.9 ps at tt and 6 to 10 ps at ss_cold in a given part, although the
+  nominal row is met (``make skew-mismatch``,
+  ``doc/failures/skew_mismatch.rst``).
 - ``distortion_records``: the distortion of parts and across the band is not
   recorded yet.
 

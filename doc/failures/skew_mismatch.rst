@@ -321,3 +321,49 @@ at tt, but ss_cold would still need a sigma of 1.85 ps or less. Meeting both
 needs the nominal balance of ss_cold against ff_hot_low first, and then about
 twice the present gate area or instance count in stages 1 to 4 for ss_cold.
 This stays in ``signoff/pending``.
+
+The owed records were run on commit ``931eed2``, whose slice and latch cell
+equal those above and whose clock driver has the slice branch of commit
+``b988513`` (``doc/failures/segment_timing.rst``), each in its own copy of the
+project at normal priority with no other run beside them: ``make
+skew-mismatch SKEW_CORNERS=tt SKEW_SAMPLES=100 SKEW_JOBS=4`` and ``make
+skew-mismatch SKEW_CORNERS=ff_cold SKEW_SAMPLES=30 SKEW_JOBS=2``. Every
+sample was read.
+
+.. list-table:: Skew under mismatch, Magic's netlist of the slice, commit ``931eed2``
+   :header-rows: 1
+
+   * - Corner
+     - Samples within 5 ps
+     - Rising mean (ps)
+     - Rising sigma (ps)
+     - Falling mean (ps)
+     - Falling sigma (ps)
+     - Worst (ps), seed
+     - Nominal (ps)
+     - Sigma budget (ps)
+   * - tt
+     - 52 of 100
+     - -1.90
+     - 1.64
+     - +2.17
+     - 1.69
+     - 6.89, 59
+     - 2.07
+     - 1.09
+   * - ff_cold
+     - 30 of 30
+     - +0.00
+     - 1.15
+     - +0.17
+     - 1.16
+     - 3.65, 26
+     - 0.25
+     - 1.76
+
+At ff_cold the plan's 28 of 30 is met, and its sigma lies within that
+corner's budget. At tt the worst skew of a sample averages 4.95 ps (sigma
+0.83 ps, 2.91 to 6.89 ps), and 52 of 100 samples are within 5 ps against the
+plan's 95: the sigma of 1.64 and 1.69 ps per edge is over the budget of
+1.09 ps that the nominal 2.07 ps leaves. The 59 samples at tt above agree
+(30 of 59). At ss_cold the 29 samples above stand (0 of 30).

@@ -78,10 +78,11 @@ kit draws one length and width error a device, whatever its size, and those
 errors set most of the skew of a part. Buffer stages 1 to 4 are therefore
 drawn as four narrow fingers, which the extraction makes separate devices.
 Over mismatch samples on Magic's netlist the worst skew of the seven cells is
-within 5 ps in 30 of 59 samples at tt and in none of 30 at ss_cold, with a
-sigma of 1.7 and 2.7 ps per edge (3.0 and 5.0 ps before), so a part shows 3.5
-to 7 ps at tt. The plan's 95 of 100 is missed, because the nominal skew takes
-most of the room (`doc/failures/skew_mismatch.rst`).
+within 5 ps in 52 of 100 samples at tt, in none of 30 at ss_cold and in all
+30 at ff_cold, with a sigma of 1.7, 2.7 and 1.2 ps per edge (3.0, 5.0 and
+2.1 ps before), so a part shows 2.9 to 6.9 ps at tt (`make skew-mismatch`).
+The plan's 95 of 100 at tt and 28 of 30 at ss_cold are missed, because the
+nominal skew takes most of the room (`doc/failures/skew_mismatch.rst`).
 
 The MSB switch is 280 µm in 28 fingers of 10 µm and the cascodes 1.5 times
 wider, which keeps every source and cascode 50 mV above saturation at both
