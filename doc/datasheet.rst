@@ -138,7 +138,7 @@ Operating conditions
 Using Kedrin
 ------------
 
-The figures in this section come from the CI run of commit ``6c14315``
+The figures in this section come from the CI run of commit ``f2c9f41``
 (see `Performance`_) unless another run is named.
 
 Clocking and data timing
@@ -151,7 +151,7 @@ closes on the falling edge. The slave transmission gates then open on CKB, and
 the switches move, 1.5 periods after edge *N*. In the ``sine`` bench the codes
 change half a period before the rising edge that takes them, so code *j*
 reaches the switches after the falling edge at *j* + 2 periods, two clock
-cycles after it was applied. The switch gates cross 0.57 to 1.36 ns after
+cycles after it was applied. The switch gates cross 0.57 to 1.33 ns after
 that falling edge (``clk_to_gate_ps`` of the ``skew`` bench, table below).
 
 The decoder's outputs must be settled at the masters 1 ns before the falling
@@ -161,7 +161,7 @@ on the falling edge, which also closes the masters, was rejected in the design
 review (``doc/design_review.rst``, R1), because it leaves no hold margin at ff,
 0 °C. In the ``sine`` runs the decoder is modelled with a 0.5 ns
 clock-to-output delay and ``sg13g2_buf_2`` drivers. The smallest setup and hold
-times at the masters are then 2.115 ns and 2.605 ns over the four corners.
+times at the masters are then 2.116 ns and 2.565 ns over the four corners.
 
 Reference
 ~~~~~~~~~
@@ -169,9 +169,9 @@ Reference
 The full scale is set by VREF and the rppd set resistor. The amplifier holds
 the 32-LSB replica at 62.5 µA with VREF at 0.3 V, and the array copies it.
 The full scale therefore follows VREF in proportion, and it follows the rppd
-corner. It is 2.0039 mA at tt and moves from 1.83 mA (high rppd) to 2.23 mA
-(low rppd) at the other sign-off corners. The reference loop keeps 75.8 to
-77.9° of phase margin with a crossover of 3.7 to 10.2 MHz.
+corner. It is 2.0048 mA at tt and moves from 1.83 mA (high rppd) to 2.23 mA
+(low rppd) at the other sign-off corners. The reference loop keeps 75.5 to
+77.8° of phase margin with a crossover of 3.7 to 10.3 MHz.
 
 Loads
 ~~~~~
@@ -179,24 +179,24 @@ Loads
 Terminate each output with 100 Ω to ground and keep the capacitance near
 2 pF. The highest output voltage simulated is 0.222 V, at the crossing
 ff_hot_low of ``make crossings`` (``doc/crossings.rst``), where the MSB switch
-kept 120 mV of saturation margin. Higher output voltages were not simulated.
+kept 96.6 mV of saturation margin. Higher output voltages were not simulated.
 Use the two outputs differentially. The second harmonic of the difference is
-−108.5 dBc at tt, against −62.6 dBc for IOUTA alone.
+−105.8 dBc at tt, against −56.1 dBc for IOUTA alone.
 
 Start-up
 ~~~~~~~~
 
-After a 1 µs supply ramp, the full-scale current settles within 1 % in 2.6 to
-3.2 µs. During the ramp the output current overshoots. With full scale into
-IOUTA it peaks at 4.28 mA (tt), 4.10 mA (ss_hot), 5.57 mA (ss_cold) and
-3.85 mA (ff_cold), between 1.0 and 1.3 µs after the ramp starts. Size the
-``vdda`` supply for at least the ss_cold peak, about 2.5 times the settled
+After a 1 µs supply ramp, the full-scale current settles within 1 % in 2.8 to
+3.3 µs. During the ramp the output current overshoots. With full scale into
+IOUTA it peaks at 4.88 mA (tt), 4.72 mA (ss_hot), 6.43 mA (ss_cold) and
+4.40 mA (ff_cold), between 1.0 and 1.3 µs after the ramp starts. Size the
+``vdda`` supply for at least the ss_cold peak, about 3 times the settled
 current. The peaks were read from ``startup.dat`` of each corner.
 
 Performance
 -----------
 
-Every figure of this section comes from the CI run of commit ``6c14315``
+Every figure of this section comes from the CI run of commit ``f2c9f41``
 (``.ci/run`` in a fresh clone), read from its sign-off report, unless the
 table names another run. The ``sine``, ``skew`` and ``model`` runs of the
 whole DAC simulate the MSB slice extracted from its layout (capacitance
@@ -227,27 +227,36 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - Run
    * - ``sfdr``, differential, 10.9375 MHz (dBc)
      - ≥ 55
-     - 71.26
-     - 68.27
-     - 68.82
-     - 70.70
+     - 71.49
+     - 70.95
+     - 69.82
+     - 71.74
      - binding
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
-   * - ``skew``, switch gates (ps)
+   * - ``skew``, switch gates (ps), whole DAC
      - ≤ 5
-     - 1.10
-     - 2.83
-     - 0.47
-     - 1.73
+     - 0.69
+     - 1.31
+     - 0.51
+     - 0.52
      - binding
-     - extracted slice
+     - extracted slice, fingers joined
+     - CI
+   * - ``skew`` of the slice's configuration (ps)
+     - ≤ 5
+     - 2.07
+     - 1.53
+     - 3.42
+     - 0.25
+     - binding
+     - extracted slice, Magic's netlist
      - CI
    * - ``latch_writes``, failed writes in each of 200 samples
      - 0
      -
-     - 0 in every sample. Smallest rising-node margin 321.1 mV (sample 79).
-     - 0 in every sample. Smallest rising-node margin 299.8 mV (sample 79).
+     - 0 in every sample. Smallest rising-node margin 337.3 mV (sample 22).
+     - 0 in every sample. Smallest rising-node margin 320.2 mV (sample 22).
      -
      - binding
      - schematic
@@ -255,7 +264,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
    * - ``dnl_yield``, share of 100 samples with DNL ≤ 0.5 LSB
      - ≥ 0.95
      -
-     - 1.00. Worst DNL 0.4528 LSB (sample 59).
+     - 1.00. Worst DNL 0.4537 LSB.
      -
      -
      - binding
@@ -264,7 +273,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
    * - ``inl_yield``, share of 100 samples with INL ≤ 1 LSB
      - ≥ 0.95
      -
-     - 1.00. Worst INL 0.4163 LSB (sample 28).
+     - 1.00. Worst INL 0.4109 LSB.
      -
      -
      - binding
@@ -272,94 +281,94 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``power``, decoder excluded (mW)
      - ≤ 7
-     - 4.3681
+     - 5.0364
      -
      -
      -
      - binding
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
    * - ``full_scale`` (mA)
      - 1.96 to 2.04
-     - 2.0039
+     - 2.0048
      -
      -
      -
      - binding
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
    * - ``sndr`` (dB)
      - ≥ 50
-     - 62.51
-     - 59.63
-     - 59.91
-     - 62.29
+     - 62.16
+     - 61.95
+     - 61.52
+     - 61.87
      - binding
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
    * - ``stability``, phase margin (°)
      - ≥ 60
-     - 76.98
-     - 77.31
-     - 77.92
-     - 75.78
+     - 76.84
+     - 77.26
+     - 77.85
+     - 75.48
      - binding
      - schematic
      - CI
    * - ``startup``, settling after the ramp (µs)
      - ≤ 5
-     - 2.947
-     - 2.633
-     - 2.984
-     - 3.185
+     - 3.095
+     - 2.793
+     - 3.121
+     - 3.340
      - binding
      - schematic
      - CI
    * - ``hd2_diff`` (dBc)
      - ≤ −65
-     - −108.52
+     - −105.83
      -
      -
      -
      - stretch
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
    * - ``sfdr_20tone`` (dB)
      - ≥ 60
-     - 62.13
+     - 62.12
      -
      -
      -
      - stretch
      - model
-     - Model
+     - CI
    * - ``hd2_se_transistors``, IOUTA alone (dBc)
      - none
-     - −62.60
+     - −56.15
      -
      -
      -
      - stretch
-     - extracted slice
+     - extracted slice, fingers joined
      - CI
    * - ``hd2_se_model``, IOUTA alone (dBc)
      - none
-     - −60.28
-     - −60.40
+     - −54.47
      -
-     - −59.81
+     -
+     -
      - stretch
      - model
-     - Model
+     - CI
    * - ``model_hd2_se_error_db``, goal (dB)
      - ≤ 3
-     - 2.32
-     - 2.83
+     - 1.68
      -
-     - 2.25
+     -
+     -
      - goal
      - model against extracted slice
-     - Model, CI
+     - CI
    * - ``decoder_bench``, mismatches
      - 0
      - 0
@@ -368,7 +377,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      - binding
      - Icarus
-     - Decoder
+     - CI
    * - ``decoder_reset``, unknown outputs
      - 0
      - 0
@@ -377,7 +386,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      - binding
      - Icarus
-     - Decoder
+     - CI
    * - ``decoder_setup_slack`` (ns)
      - ≥ 0
      - 0.6392
@@ -386,7 +395,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      - binding
      - stock flow
-     - Flow
+     - CI
    * - ``decoder_hold_slack`` (ns)
      - ≥ 0
      - 0.1138
@@ -395,7 +404,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      - binding
      - stock flow
-     - Flow
+     - CI
    * - ``decoder_route``, routing violations
      - 0
      - 0
@@ -404,7 +413,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      - binding
      - stock flow
-     - Flow
+     - CI
 
 The decoder rows run at no analog corner, and the limits file places them
 at tt. The flow's setup slack is from its slow corner and its hold slack
@@ -427,29 +436,29 @@ The same CI run prints the figures below, which no row judges.
      - ff_cold
      - Bench, netlist
    * - Full scale (mA)
-     - 2.0039
-     - 2.1986
-     - 2.2305
-     - 1.8300
-     - ``sine``, extracted slice
+     - 2.0048
+     - 2.2007
+     - 2.2332
+     - 1.8306
+     - ``sine``, extracted slice, fingers joined
    * - Power (mW)
-     - 4.3681
-     - 3.9229
-     - 3.9449
-     - 4.8824
-     - ``sine``, extracted slice
+     - 5.0364
+     - 4.4461
+     - 4.4734
+     - 5.7839
+     - ``sine``, extracted slice, fingers joined
    * - HD2, differential (dBc)
-     - −108.52
-     - −109.31
-     - −123.93
-     - −110.48
-     - ``sine``, extracted slice
+     - −105.83
+     - −110.20
+     - −109.23
+     - −122.17
+     - ``sine``, extracted slice, fingers joined
    * - HD2, IOUTA alone (dBc)
-     - −62.60
-     - −63.23
-     - −63.21
-     - −62.06
-     - ``sine``, extracted slice
+     - −56.15
+     - −56.60
+     - −56.53
+     - −55.65
+     - ``sine``, extracted slice, fingers joined
    * - SFDR of the ideal codes (dBc)
      - 71.04
      - 71.04
@@ -457,40 +466,40 @@ The same CI run prints the figures below, which no row judges.
      - 71.04
      - ``sine``
    * - Setup and hold at the masters (ns)
-     - 2.191, 2.773
-     - 2.340, 2.605
-     - 2.333, 2.613
-     - 2.115, 2.859
-     - ``sine``, extracted slice
+     - 2.192, 2.748
+     - 2.344, 2.565
+     - 2.336, 2.573
+     - 2.116, 2.841
+     - ``sine``, extracted slice, fingers joined
    * - Smallest source or cascode V_DS less V_DSAT (mV)
-     - 46.4
-     - 28.4
-     - 25.9
-     - 58.7
-     - ``sine``, extracted slice
+     - 83.6
+     - 56.1
+     - 61.8
+     - 93.1
+     - ``sine``, extracted slice, fingers joined
    * - Common-node rise during a crossing (mV)
-     - 76.8
-     - 77.1
-     - 73.3
-     - 80.4
-     - ``skew``, extracted slice
+     - 33.0
+     - 32.6
+     - 30.7
+     - 33.3
+     - ``skew``, extracted slice, fingers joined
    * - Falling clock edge to switch-gate crossing (ps)
-     - 844.7
-     - 1356.6
-     - 1353.0
-     - 569.8
-     - ``skew``, extracted slice
+     - 832.2
+     - 1328.0
+     - 1324.0
+     - 566.3
+     - ``skew``, extracted slice, fingers joined
    * - Reference loop crossover (MHz), gain margin (dB)
-     - 6.550, 14.02
-     - 3.671, 18.20
-     - 5.299, 16.19
-     - 10.184, 9.67
+     - 6.631, 13.88
+     - 3.734, 18.02
+     - 5.403, 16.00
+     - 10.283, 9.59
      - ``stability``, schematic
    * - Start-up peak of IOUTA (mA)
-     - 4.28
-     - 4.10
-     - 5.57
-     - 3.85
+     - 4.88
+     - 4.72
+     - 6.43
+     - 4.40
      - ``startup``, schematic
 
 Main curves
@@ -529,7 +538,7 @@ start-up peak given above (CI run, schematic).
 
 The MSB slice as drawn by ``layout/kd_msb_slice.py`` (``make layout``),
 476.0 by 68.6 µm, with seven latch and switch cells side by side. In the CI
-run of commit ``6c14315`` its own configuration passed DRC, LVS and
+run of commit ``f2c9f41`` its own configuration passed DRC, LVS and
 extraction and ended in SIGNOFF PASS (``doc/layout.rst``).
 
 Changes from the published latch and driver
@@ -608,10 +617,10 @@ changed or added, and why.
 
 The crossings (``doc/crossings.rst``) pair process, supply, temperature and
 rppd in the ways that the sign-off corners leave out. On Magic's netlist of the
-redrawn slice the nominal skew is at most 2.85 ps at the seven crossings
-(ff_hot_low) and 3.41 ps at ss_cold, the common node rises at most 37.5 mV,
-and no nominal latch write fails (``make crossings`` on commit ``144acfe``,
-with three skew crossings from the run of commit ``0f82fb4``).
+redrawn slice the nominal skew is at most 2.62 ps at the seven crossings
+(ff_hot_low) and 3.42 ps at ss_cold, the common node rises at most 37.6 mV,
+and no nominal latch write fails (skew and latch crossings on commit
+``931eed2``, the rest from ``make crossings`` on commit ``144acfe``).
 
 NMOS pass gates at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -640,7 +649,7 @@ signoff/kedrin.toml latch --corner ss_hot --samples 20`` in the same copy,
 whose decks for those seeds are identical, and their post logs were put in
 place before the summary (``python3 -m kedrin.published_latch``) read all 200.
 The transmission gates' 200-sample rows come from the CI run of commit
-``6c14315``.
+``f2c9f41``.
 
 .. list-table::
    :header-rows: 1
@@ -657,10 +666,10 @@ The transmission gates' 200-sample rows come from the CI run of commit
      - 0 (CI)
    * - Smallest rising-node margin over 200 samples at ss_cold (mV)
      - 207.5 (sample 121)
-     - 318.3 (CI, sample 22)
+     - 320.2 (CI, sample 22)
    * - Smallest rising-node margin over 200 samples at ss_hot (mV)
      - 262.0 (sample 121)
-     - 337.0 (CI, sample 110)
+     - 337.3 (CI, sample 22)
    * - Rising-node margin at sf_cold, nominal (mV)
      - 305.2
      - 364.9
@@ -706,7 +715,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a
 transient run. The SNDR rows of the transistor runs therefore count
 quantization and distortion only. The noise figure is an estimate from a
 ``.noise`` run of the bias chain and array at mid-scale (code 512). It gives
-248.5 nA rms of output noise current from 1 kHz to 100 MHz at tt (Model run,
+247.2 nA rms of output noise current from 1 kHz to 100 MHz at tt (CI run,
 estimate). The model adds this noise to its spectra, so its SNDR and 20-tone
 SFDR include it.
 
@@ -731,37 +740,33 @@ output admittance draws, and adds the noise estimate.
      - Transistors (CI)
      - Limit
    * - HD2, IOUTA alone (dBc)
-     - −60.28
-     - −62.60
+     - −54.47
+     - −56.15
      - error ≤ 3 dB (goal)
    * - SFDR, differential (dBc)
-     - 70.96
-     - 71.26
+     - 70.83
+     - 71.49
      - none
    * - HD2, differential (dBc)
-     - −86.90
-     - −108.52
+     - −89.38
+     - −105.83
      - ≤ −65 (stretch, transistors)
    * - SNDR (dB)
-     - 62.29
-     - 62.51
+     - 60.82
+     - 62.16
      - none
    * - SFDR of 20 tones (dB)
-     - 62.13
+     - 62.12
      - not simulated
      - ≥ 60 (stretch)
 
 The single-ended HD2 is common-mode and cancels in the difference. The on
 switches add output capacitance that grows with code and with output voltage
-(0.53 pF at code 0 and 0 V to 0.93 pF at code 1023 and 0.25 V, at the tone),
-so each transition moves a charge that follows x(1−x). The model reads it
-2.32 dB stronger than the transistors at tt, 2.83 dB at ss_hot (−60.40
-against −63.23 dBc) and 2.25 dB at ff_cold (−59.81 against −62.06 dBc). Part
-of that difference is the slice's layout: the admittance block holds the
-switch gates at one code with schematic switches, and the whole DAC gives
-−61.17 dBc at tt with the schematic slice against −62.60 dBc with the slice
-extracted. The transistors' single-ended HD2 moves by 0.09 dB between reltol
-1e-3 and 1e-4 at tt (``doc/failures/sine_cpu_time.rst``).
+(1.05 pF at code 0 and 0 V to 1.81 pF at code 1023 and 0.25 V, at the tone;
+the switches twice as wide of the redesign doubled it), so each transition
+moves a charge that follows x(1−x). The model reads it 1.68 dB stronger than
+the transistors at tt (CI run of commit ``f2c9f41``; the model bench runs at
+tt only in CI).
 
 Decoder and its flow
 --------------------
@@ -804,10 +809,12 @@ recorded attempts.
 - ``saturation_margins``: met in the nominal sample at both slow corners, but
   8 of the 100 mismatch samples at ss_hot keep less than 50 mV at a cascode
   (45.0 mV at the least, ``doc/failures/headroom_vdsat_margin.rst``).
-- ``nominal_skew_3ps``: 3.41 ps at ss_cold against the plan's 3 ps, with
+- ``nominal_skew_3ps``: 3.42 ps at ss_cold against the plan's 3 ps, with
   every other corner and crossing within it
   (``doc/failures/lds_buffer_balance.rst``).
-- ``bench_cpu_time``: CPU_LINE
+- ``bench_cpu_time``: a sine corner takes 23 to 25 minutes of one core with
+  the slice's fingers joined, and CI 31.4 minutes on 8 cores against its
+  30-minute aim (CI run of commit ``f2c9f41``, ``doc/failures/sine_cpu_time.rst``).
 - ``skew_mismatch``: over mismatch samples on Magic's netlist of the slice the
   worst skew of the seven cells is within 5 ps in 52 of 100 samples at tt,
   in none of 30 at ss_cold and in all 30 at ff_cold, so you should expect

@@ -136,4 +136,10 @@ skew bench reads 0.57, 1.42, 0.44 and 0.59 ps at tt, ss_hot, ss_cold and
 ff_cold with the joined netlist, against 2.01, 1.48, 3.41 and 0.08 ps with
 Magic's, and the clock reaches the gates about 33 ps earlier at tt. Both hold
 the 5 ps row, and the row of the slice's configuration is judged on Magic's
-netlist. SINE_CPU_SENTENCE
+netlist. In the CI run of commit ``f2c9f41`` (``.ci/run`` in a fresh clone,
+nothing else on the machine) the four sine corners ran at once, one core each,
+beside the other benches, and took 23, 23, 25 and 24 minutes at tt, ss_hot,
+ss_cold and ff_cold, read from their run folders' file times; the whole CI
+run took 31.4 minutes on 8 cores. A sine at tt alone took 26.3 CPU-minutes
+(``signoff sim signoff/kedrin.toml sine --corner tt`` on commit ``b988513``,
+beside six mismatch samples).

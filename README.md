@@ -38,32 +38,33 @@ netlist. The whole DAC simulates it with the fingers of each device joined
 again (`layout/merge_fingers.py`, 336 transistors, every capacitor and net
 kept), because the split fingers doubled the sine's CPU time. Every other
 block is simulated as its schematic. The figures below come from the CI run of
-commit `CI_COMMIT` (`.ci/run` in a fresh clone), read from its sign-off report.
+commit `f2c9f41` (`.ci/run` in a fresh clone), read from its sign-off report.
 The datasheet, `doc/datasheet.rst`, has every row with its run and the main
 curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| SFDR (dBc) | ≥ 55 | 71.26 | 68.27 | 68.82 | 70.70 | extracted slice |
-| SNDR (dB) | ≥ 50 | 62.51 | 59.63 | 59.91 | 62.29 | extracted slice |
-| HD2, differential (dBc), stretch | ≤ −65 | −108.52 | | | | extracted slice |
-| HD2, single-ended (dBc), no limit | | −62.6 | | | | extracted slice |
-| Switch-gate skew (ps) | ≤ 5 | 1.1 | 2.83 | 0.47 | 1.73 | extracted slice |
-| Failed latch writes, 200 samples | 0 | | 0 | 0 | | schematic |
-| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
-| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 | | 1.00 | | | schematic |
-| Phase margin of the reference loop (°) | ≥ 60 | 76.98 | 77.31 | 77.92 | 75.78 | schematic |
-| Start-up settling (µs) | ≤ 5 | 2.947 | 2.633 | 2.984 | 3.185 | schematic |
-| Full scale (mA) | 1.96 to 2.04 at tt | 2.0039 | | | | extracted slice |
-| Power (mW) | ≤ 7 at tt | 4.3681 | | | | extracted slice |
-| HD2 single-ended, model (dBc), no limit | | −60.28 | −60.40 | | −59.81 | model |
-| Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 2.32 | 2.83 | | 2.25 | model, extracted slice |
-| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.13 | | | | model |
-| Decoder bench mismatches | 0 | 0 | | | | Icarus |
-| Unknown decoder outputs after reset | 0 | 0 | | | | Icarus |
-| Decoder setup slack (ns), slow and fast corners, 5 % derate | ≥ 0 | 0.6392 | | | | stock OpenROAD flow |
-| Decoder hold slack (ns) | ≥ 0 | 0.1138 | | | | stock OpenROAD flow |
-| Decoder routing violations | 0 | 0 | | | | stock OpenROAD flow |
+| SFDR (dBc) | ≥ 55 | 71.49 | 70.95 | 69.82 | 71.74 | extracted slice, fingers joined |
+| SNDR (dB) | ≥ 50 | 62.16 | 61.95 | 61.52 | 61.87 | extracted slice, fingers joined |
+| HD2, differential (dBc), stretch | ≤ −65 | −105.83 |  |  |  | extracted slice, fingers joined |
+| HD2, single-ended (dBc), no limit |  | −56.15 |  |  |  | extracted slice, fingers joined |
+| Switch-gate skew (ps), whole DAC | ≤ 5 | 0.69 | 1.31 | 0.51 | 0.52 | extracted slice, fingers joined |
+| Switch-gate skew (ps), slice configuration | ≤ 5 | 2.07 | 1.53 | 3.42 | 0.25 | extracted slice, Magic's netlist |
+| Failed latch writes, 200 samples | 0 |  | 0 | 0 |  | schematic |
+| DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 |  | 1.00 |  |  | schematic |
+| INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 |  | 1.00 |  |  | schematic |
+| Phase margin of the reference loop (°) | ≥ 60 | 76.84 | 77.26 | 77.85 | 75.48 | schematic |
+| Start-up settling (µs) | ≤ 5 | 3.095 | 2.793 | 3.121 | 3.340 | schematic |
+| Full scale (mA) | 1.96 to 2.04 at tt | 2.0048 |  |  |  | extracted slice, fingers joined |
+| Power (mW) | ≤ 7 at tt | 5.0364 |  |  |  | extracted slice, fingers joined |
+| HD2 single-ended, model (dBc), no limit |  | −54.47 |  |  |  | model |
+| Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 1.68 |  |  |  | model, extracted slice |
+| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.12 |  |  |  | model |
+| Decoder bench mismatches | 0 | 0 |  |  |  | Icarus |
+| Unknown decoder outputs after reset | 0 | 0 |  |  |  | Icarus |
+| Decoder setup slack (ns), slow and fast corners, 5 % derate | ≥ 0 | 0.6392 |  |  |  | stock OpenROAD flow |
+| Decoder hold slack (ns) | ≥ 0 | 0.1138 |  |  |  | stock OpenROAD flow |
+| Decoder routing violations | 0 | 0 |  |  |  | stock OpenROAD flow |
 
 The sine spectrum integrates the simulator's points exactly. It used to
 resample the output at 64 points a sample, which aliased the 100 ps switching
@@ -72,8 +73,8 @@ glitches (`doc/failures/sine_extracted_slice.rst`).
 Each buffer in the latch cell has five stages and is driven from the opposite
 latch node, so both switch gates see three PMOS-driven and three NMOS-driven
 edges (`doc/failures/lds_buffer_balance.rst`). On Magic's netlist of the slice
-the nominal skew is 2.01, 1.48, 3.41 and 0.08 ps at tt, ss_hot, ss_cold and
-ff_cold, and at most 2.85 ps at the seven crossings (`doc/crossings.rst`). The
+the nominal skew is 2.07, 1.53, 3.42 and 0.25 ps at tt, ss_hot, ss_cold and
+ff_cold (CI run of `f2c9f41`), and at most 2.62 ps at the seven crossings (`doc/crossings.rst`). The
 kit draws one length and width error a device, whatever its size, and those
 errors set most of the skew of a part. Buffer stages 1 to 4 are therefore
 drawn as four narrow fingers, which the extraction makes separate devices.
@@ -105,9 +106,22 @@ bias and array, which is an estimate for a clocked circuit. It takes every
 parameter from block simulations at the corner it runs. The single-ended HD2
 is wholly common-mode: the on switches add output capacitance that grows with
 code and output voltage, so each transition moves a charge that follows
-x(1−x). MODEL_SENTENCE
+x(1−x). The model reads that HD2 1.68 dB stronger than the transistors at
+tt (−54.47 against −56.15 dBc). The switches twice as wide of the redesign
+doubled that output capacitance, from 0.53 to 1.05 pF at code 0, so the
+single-ended HD2 rose from −62.6 dBc; it cancels in the difference.
 
-CI_PARAGRAPH
+That CI run of `f2c9f41` took 31.4 minutes on 8 cores, both configurations
+ended in SIGNOFF PASS, and all four planted faults were caught. Each sine
+corner took 23 to 25 minutes of one core with the slice's fingers joined
+(55 minutes or more with Magic's split fingers). The middle and binary cells
+step within 10 ps of the MSB cells at all four corners on this netlist
+(`steps` bench, `doc/failures/segment_timing.rst`); the first build of the
+redesign missed SNDR because they did not (`doc/failures/slice_redesign_sndr.rst`).
+What stays open in `signoff/pending` are figures of the plan, not rows of the
+specification: segment timing on drawn cells, saturation margins over
+mismatch, the nominal 3 ps at ss_cold, 5 mW at tt, CPU time, skew under
+mismatch and the distortion records, each with its note in `doc/failures/`.
 
 ## Running it
 
