@@ -108,13 +108,15 @@ is wholly common-mode: the on switches add output capacitance that grows with
 code and output voltage, so each transition moves a charge that follows
 x(1−x). The model reads that HD2 1.68 dB stronger than the transistors at
 tt (−54.47 against −56.15 dBc). The switches twice as wide of the redesign
-doubled that output capacitance, from 0.53 to 1.05 pF at code 0, so the
-single-ended HD2 rose from −62.6 dBc; it cancels in the difference.
+doubled that output capacitance, from 0.53 pF at code 0 in the model bench
+of the CI run of `ea29da1` to 1.05 pF in that of `f2c9f41`, so the
+single-ended HD2 rose from −62.6 dBc (transistors, CI run of `ea29da1`); it
+cancels in the difference.
 
 That CI run of `f2c9f41` took 31.4 minutes on 8 cores, both configurations
 ended in SIGNOFF PASS, and all four planted faults were caught. Each sine
 corner took 23 to 25 minutes of one core with the slice's fingers joined
-(55 minutes or more with Magic's split fingers). The middle and binary cells
+(over 55 minutes with Magic's split fingers, CI run of `144acfe`). The middle and binary cells
 step within 10 ps of the MSB cells at all four corners on this netlist
 (`steps` bench, `doc/failures/segment_timing.rst`); the first build of the
 redesign missed SNDR because they did not (`doc/failures/slice_redesign_sndr.rst`).
