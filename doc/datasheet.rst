@@ -764,7 +764,7 @@ The single-ended HD2 is common-mode and cancels in the difference. The on
 switches add output capacitance that grows with code and with output voltage
 (1.05 pF at code 0 and 0 V to 1.81 pF at code 1023 and 0.25 V, at the tone;
 the switches twice as wide of the redesign doubled it from the 0.53 pF at
-code 0 of the CI run of commit ``ea29da1``, model bench), so each transition
+code 0 of the CI run of commit ``208bc49``, model bench), so each transition
 moves a charge that follows x(1−x). The model reads it 1.68 dB stronger than
 the transistors at tt (CI run of commit ``f2c9f41``; the model bench runs at
 tt only in CI).

@@ -109,8 +109,8 @@ code and output voltage, so each transition moves a charge that follows
 x(1−x). The model reads that HD2 1.68 dB stronger than the transistors at
 tt (−54.47 against −56.15 dBc). The switches twice as wide of the redesign
 doubled that output capacitance, from 0.53 pF at code 0 in the model bench
-of the CI run of `ea29da1` to 1.05 pF in that of `f2c9f41`, so the
-single-ended HD2 rose from −62.6 dBc (transistors, CI run of `ea29da1`); it
+of the CI run of `208bc49` to 1.05 pF in that of `f2c9f41`, so the
+single-ended HD2 rose from −62.6 dBc (transistors, CI run of `208bc49`); it
 cancels in the difference.
 
 That CI run of `f2c9f41` took 31.4 minutes on 8 cores, both configurations
