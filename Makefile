@@ -111,21 +111,28 @@ published-latch:
 	$(PYTHON) -m kedrin.published_latch $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product \
 		--samples $(PUBLISHED_SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
 
-# The MSB slice is drawn by a klayout.db script with the kit's PCells. The GDS stays in
-# build/, and the picture in doc/plots is redrawn from it.
+# The slices are drawn by klayout.db scripts with the kit's PCells. The GDS stays in
+# build/, and the pictures in doc/plots are redrawn from it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/layout/kd_msb_slice.gds
 
 SLICE_MERGED := build/layout/kd_msb_slice.merged.spice
+LOW_GDS := build/layout/kd_low_slice.gds
+LOW_MERGED := build/layout/kd_low_slice.merged.spice
 
 # The whole DAC's configuration simulates Magic's extraction with the fingers of each device
-# joined again (layout/merge_fingers.py), and the slice's own configuration Magic's netlist.
+# joined again (layout/merge_fingers.py), and each block's own configuration Magic's netlist.
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/kd_msb_slice.py $(SLICE_GDS)
-	$(LAYOUT_PYTHON) layout/kd_msb_slice_png.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png 1400 300
 	signoff extract signoff/kd_msb_slice.toml kd_msb_slice
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_msb_slice.spice $(SLICE_MERGED)
+	$(LAYOUT_PYTHON) layout/kd_low_slice.py $(LOW_GDS)
+	$(LAYOUT_PYTHON) layout/picture.py $(LOW_GDS) doc/plots/kd_low_slice_layout.png 1800 200
+	$(LAYOUT_PYTHON) layout/picture.py $(LOW_GDS) doc/plots/kd_low_slice_binary.png 1400 480 0 0 200 68.6
+	signoff extract signoff/kd_low_slice.toml kd_low_slice
+	$(PYTHON) layout/merge_fingers.py build/extracted/kd_low_slice.spice $(LOW_MERGED)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside
 # CI; the results are recorded in doc/crossings.rst

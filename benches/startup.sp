@@ -91,9 +91,9 @@ rga24 gate_on ga24 1k
 rgb24 gate_off gb24 1k
 xswitch24 c24 ga24 gb24 iouta ioutb vdda kd_sw_lsb1
 
-* output bus wiring, estimated as in kd_dac
-xbusa iouta 0 cparasitic c=150f
-xbusb ioutb 0 cparasitic c=150f
+* output rails of both slices, 460 fF each as extracted (make layout)
+xbusa iouta 0 cparasitic c=460f
+xbusb ioutb 0 cparasitic c=460f
 
 * loads, 100 ohm parallel 2 pF, each behind an ammeter
 vmeter_a iouta load_a 0

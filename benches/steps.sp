@@ -84,27 +84,28 @@ rload_b load_b 0 100
 cload_b load_b 0 2p
 
 * Start every middle and LSB latch in the state that its data leave, as in the skew bench:
-* with the clock low the master holds d and the open slave passes it. The slice's latches
-* are left to their first write, because the extracted slice has flat inner net names and
-* every latch is written several cycles before the first step.
-.ic v(xdac.xlatch7.m)=0 v(xdac.xlatch7.mb)={vdd} v(xdac.xlatch7.qa)={vdd} v(xdac.xlatch7.qb)=0
-+ v(xdac.xlatch8.m)={vdd} v(xdac.xlatch8.mb)=0 v(xdac.xlatch8.qa)=0 v(xdac.xlatch8.qb)={vdd}
-+ v(xdac.xlatch9.m)={vdd} v(xdac.xlatch9.mb)=0 v(xdac.xlatch9.qa)=0 v(xdac.xlatch9.qb)={vdd}
-+ v(xdac.xlatch10.m)={vdd} v(xdac.xlatch10.mb)=0 v(xdac.xlatch10.qa)=0 v(xdac.xlatch10.qb)={vdd}
-+ v(xdac.xlatch11.m)={vdd} v(xdac.xlatch11.mb)=0 v(xdac.xlatch11.qa)=0 v(xdac.xlatch11.qb)={vdd}
-+ v(xdac.xlatch12.m)={vdd} v(xdac.xlatch12.mb)=0 v(xdac.xlatch12.qa)=0 v(xdac.xlatch12.qb)={vdd}
-+ v(xdac.xlatch13.m)={vdd} v(xdac.xlatch13.mb)=0 v(xdac.xlatch13.qa)=0 v(xdac.xlatch13.qb)={vdd}
-+ v(xdac.xlatch14.m)={vdd} v(xdac.xlatch14.mb)=0 v(xdac.xlatch14.qa)=0 v(xdac.xlatch14.qb)={vdd}
-+ v(xdac.xlatch15.m)={vdd} v(xdac.xlatch15.mb)=0 v(xdac.xlatch15.qa)=0 v(xdac.xlatch15.qb)={vdd}
-+ v(xdac.xlatch16.m)=0 v(xdac.xlatch16.mb)={vdd} v(xdac.xlatch16.qa)={vdd} v(xdac.xlatch16.qb)=0
-+ v(xdac.xlatch17.m)=0 v(xdac.xlatch17.mb)={vdd} v(xdac.xlatch17.qa)={vdd} v(xdac.xlatch17.qb)=0
-+ v(xdac.xlatch18.m)=0 v(xdac.xlatch18.mb)={vdd} v(xdac.xlatch18.qa)={vdd} v(xdac.xlatch18.qb)=0
-+ v(xdac.xlatch19.m)=0 v(xdac.xlatch19.mb)={vdd} v(xdac.xlatch19.qa)={vdd} v(xdac.xlatch19.qb)=0
-+ v(xdac.xlatch20.m)=0 v(xdac.xlatch20.mb)={vdd} v(xdac.xlatch20.qa)={vdd} v(xdac.xlatch20.qb)=0
-+ v(xdac.xlatch21.m)=0 v(xdac.xlatch21.mb)={vdd} v(xdac.xlatch21.qa)={vdd} v(xdac.xlatch21.qb)=0
-+ v(xdac.xlatch22.m)=0 v(xdac.xlatch22.mb)={vdd} v(xdac.xlatch22.qa)={vdd} v(xdac.xlatch22.qb)=0
-+ v(xdac.xlatch23.m)={vdd} v(xdac.xlatch23.mb)=0 v(xdac.xlatch23.qa)=0 v(xdac.xlatch23.qb)={vdd}
-+ v(xdac.xlatch24.m)=0 v(xdac.xlatch24.mb)={vdd} v(xdac.xlatch24.qa)={vdd} v(xdac.xlatch24.qb)=0
+* with the clock low the master holds d and the open slave passes it. The low slice is
+* extracted inside kd_dac, where signoff flattens no node name, so the names are written
+* flat (xl7_m) and the deck runs on the extracted slice only. The MSB slice's latches are
+* left to their first write, several cycles before the first step.
+.ic v(xdac.xlow.xl7_m)=0 v(xdac.xlow.xl7_mb)={vdd} v(xdac.xlow.xl7_qa)={vdd} v(xdac.xlow.xl7_qb)=0
++ v(xdac.xlow.xl8_m)={vdd} v(xdac.xlow.xl8_mb)=0 v(xdac.xlow.xl8_qa)=0 v(xdac.xlow.xl8_qb)={vdd}
++ v(xdac.xlow.xl9_m)={vdd} v(xdac.xlow.xl9_mb)=0 v(xdac.xlow.xl9_qa)=0 v(xdac.xlow.xl9_qb)={vdd}
++ v(xdac.xlow.xl10_m)={vdd} v(xdac.xlow.xl10_mb)=0 v(xdac.xlow.xl10_qa)=0 v(xdac.xlow.xl10_qb)={vdd}
++ v(xdac.xlow.xl11_m)={vdd} v(xdac.xlow.xl11_mb)=0 v(xdac.xlow.xl11_qa)=0 v(xdac.xlow.xl11_qb)={vdd}
++ v(xdac.xlow.xl12_m)={vdd} v(xdac.xlow.xl12_mb)=0 v(xdac.xlow.xl12_qa)=0 v(xdac.xlow.xl12_qb)={vdd}
++ v(xdac.xlow.xl13_m)={vdd} v(xdac.xlow.xl13_mb)=0 v(xdac.xlow.xl13_qa)=0 v(xdac.xlow.xl13_qb)={vdd}
++ v(xdac.xlow.xl14_m)={vdd} v(xdac.xlow.xl14_mb)=0 v(xdac.xlow.xl14_qa)=0 v(xdac.xlow.xl14_qb)={vdd}
++ v(xdac.xlow.xl15_m)={vdd} v(xdac.xlow.xl15_mb)=0 v(xdac.xlow.xl15_qa)=0 v(xdac.xlow.xl15_qb)={vdd}
++ v(xdac.xlow.xl16_m)=0 v(xdac.xlow.xl16_mb)={vdd} v(xdac.xlow.xl16_qa)={vdd} v(xdac.xlow.xl16_qb)=0
++ v(xdac.xlow.xl17_m)=0 v(xdac.xlow.xl17_mb)={vdd} v(xdac.xlow.xl17_qa)={vdd} v(xdac.xlow.xl17_qb)=0
++ v(xdac.xlow.xl18_m)=0 v(xdac.xlow.xl18_mb)={vdd} v(xdac.xlow.xl18_qa)={vdd} v(xdac.xlow.xl18_qb)=0
++ v(xdac.xlow.xl19_m)=0 v(xdac.xlow.xl19_mb)={vdd} v(xdac.xlow.xl19_qa)={vdd} v(xdac.xlow.xl19_qb)=0
++ v(xdac.xlow.xl20_m)=0 v(xdac.xlow.xl20_mb)={vdd} v(xdac.xlow.xl20_qa)={vdd} v(xdac.xlow.xl20_qb)=0
++ v(xdac.xlow.xl21_m)=0 v(xdac.xlow.xl21_mb)={vdd} v(xdac.xlow.xl21_qa)={vdd} v(xdac.xlow.xl21_qb)=0
++ v(xdac.xlow.xl22_m)=0 v(xdac.xlow.xl22_mb)={vdd} v(xdac.xlow.xl22_qa)={vdd} v(xdac.xlow.xl22_qb)=0
++ v(xdac.xlow.xl23_m)={vdd} v(xdac.xlow.xl23_mb)=0 v(xdac.xlow.xl23_qa)=0 v(xdac.xlow.xl23_qb)={vdd}
++ v(xdac.xlow.xl24_m)=0 v(xdac.xlow.xl24_mb)={vdd} v(xdac.xlow.xl24_qa)={vdd} v(xdac.xlow.xl24_qb)=0
 
 * Guess the clock driver at rest and the bias, so that Newton reaches the operating point
 * without stepping
@@ -131,7 +132,7 @@ cload_b load_b 0 2p
 set wr_singlescale
 set wr_vecnames
 save i(vmeter_a) i(vmeter_b) v(clk) v(vddd)
-+ v(xdac.xmsb.ga0) v(xdac.xmsb.gb0) v(xdac.ga7) v(xdac.gb7) v(xdac.ga22) v(xdac.gb22) v(xdac.ga24) v(xdac.gb24)
++ v(xdac.xmsb.ga0) v(xdac.xmsb.gb0) v(xdac.xlow.ga7) v(xdac.xlow.gb7) v(xdac.xlow.ga22) v(xdac.xlow.gb22) v(xdac.xlow.ga24) v(xdac.xlow.gb24)
 + v(xdac.c0) v(xdac.c7) v(xdac.c22) v(xdac.c24) v(xdac.cksb) v(xdac.ckmb) v(xdac.cklb)
 tran 10p 107.5n 0 50p
 rusage all
@@ -140,8 +141,8 @@ rusage all
 wrdata steps_out.dat i(vmeter_a) i(vmeter_b) v(clk) v(vddd)
 
 * switch gates and common nodes of the stepped cells, and the ckb branches
-wrdata steps_nodes.dat v(xdac.xmsb.ga0) v(xdac.xmsb.gb0) v(xdac.ga7) v(xdac.gb7) v(xdac.ga22) v(xdac.gb22)
-+ v(xdac.ga24) v(xdac.gb24) v(xdac.c0) v(xdac.c7) v(xdac.c22) v(xdac.c24) v(xdac.cksb) v(xdac.ckmb) v(xdac.cklb)
+wrdata steps_nodes.dat v(xdac.xmsb.ga0) v(xdac.xmsb.gb0) v(xdac.xlow.ga7) v(xdac.xlow.gb7) v(xdac.xlow.ga22) v(xdac.xlow.gb22)
++ v(xdac.xlow.ga24) v(xdac.xlow.gb24) v(xdac.c0) v(xdac.c7) v(xdac.c22) v(xdac.c24) v(xdac.cksb) v(xdac.ckmb) v(xdac.cklb)
 echo "steps run written"
 .endc
 

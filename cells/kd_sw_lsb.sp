@@ -5,9 +5,14 @@ xma outa ga c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ MSB pair scaled by 1/32
 xmb outb gb c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ mirror of xma
 
 * common-node reservoir
-xcn c vdda cap_cmim w=6.77u l=6.77u $ 69 fF, the MSB's over 32
+xcn c vdda cap_cmim w=9.57u l=9.57u $ 137 fF, the middle cell's, because the dummies bring its gate charge
 
-* no gate-load dummies, as in kd_sw_mid
+* gate-load dummies
+* kd_lds_light drives every low cell with the final stage sized for the middle switch.
+* The dummies make up the difference on the common node, like the switch itself, so
+* each gate sees the middle cell's load and the latch keeps its rise and fall balanced.
+xda c ga c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ the middle switch less this one
+xdb c gb c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
 xfa outb ga outb vdda sg13_lv_pmos w=1.9u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt

@@ -1,13 +1,18 @@
 * 2 LSB current switch
 .subckt kd_sw_lsb2 c ga gb outa outb vdda
 * switch pair
-xma outa ga c vdda sg13_lv_pmos w=4.375u l=0.7u ng=1 $ MSB pair scaled by 1/64
-xmb outb gb c vdda sg13_lv_pmos w=4.375u l=0.7u ng=1 $ mirror of xma
+xma outa ga c vdda sg13_lv_pmos w=4.38u l=0.7u ng=1 $ MSB pair scaled by 1/64, on the 10 nm grid
+xmb outb gb c vdda sg13_lv_pmos w=4.38u l=0.7u ng=1 $ mirror of xma
 
 * common-node reservoir
-xcn c vdda cap_cmim w=4.79u l=4.79u $ 34 fF, the MSB's over 64
+xcn c vdda cap_cmim w=9.57u l=9.57u $ 137 fF, the middle cell's, because the dummies bring its gate charge
 
-* no gate-load dummies, as in kd_sw_mid
+* gate-load dummies
+* kd_lds_light drives every low cell with the final stage sized for the middle switch.
+* The dummies make up the difference on the common node, like the switch itself, so
+* each gate sees the middle cell's load and the latch keeps its rise and fall balanced.
+xda c ga c vdda sg13_lv_pmos w=13.12u l=0.7u ng=2 $ the middle switch less this one
+xdb c gb c vdda sg13_lv_pmos w=13.12u l=0.7u ng=2 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
 * The steps bench does not step this cell, so its trim follows the 4 LSB and 1 LSB cells'.

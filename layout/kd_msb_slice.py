@@ -128,9 +128,14 @@ def size(device):
     return f"{device[0]} w={device[1]:g}u l={device[2]:g}u ng={device[3]}"
 
 
+def read_latch(subcircuit):
+    latch = read_subcircuit(f"{subcircuit}.sp", subcircuit)
+    check_instances(f"{subcircuit}.sp", latch, MASTER + HALF, {name: mirrored(name) for name in HALF})
+    return latch
+
+
 def read_cells():
-    latch = read_subcircuit("kd_lds.sp", "kd_lds")
-    check_instances("kd_lds.sp", latch, MASTER + HALF, {name: mirrored(name) for name in HALF})
+    latch = read_latch("kd_lds")
     switch = read_subcircuit("kd_sw_msb.sp", "kd_sw_msb")
     check_instances("kd_sw_msb.sp", switch, ["ma", "cn"], {"ma": "mb"})
     if switch["ma"][0] != "pmos" or switch["cn"][0] != "cmim":
@@ -191,6 +196,16 @@ HALF_COLUMNS = [
     ("5", "a5_p", "a5_n", 0, 0),
 ]
 SWITCH_X = 0.4
+
+
+def on_grid(value):
+    """Nearest point of the 5 nm drawing grid."""
+    return round(value * 200) / 200
+
+
+def reservoir_y(width):
+    """Bottom of a reservoir, low enough that its plate covers the vdda rail."""
+    return max(RESERVOIR_Y, VDDA_Y + 0.9 - width)
 TIES = [6.0 * k + 2.6 for k in range(-3, 3)]
 
 # Master band, left to right: (name, pmos, nmos, gap after). The slave clock inverters
@@ -317,7 +332,7 @@ def bus(sheet, strips, y, reach=()):
     sheet.rect("m2", left, y - half_height, right, y + half_height)
 
 
-def draw_half(sheet):
+def draw_half(sheet, switch_cell):
     """One side of the latch cell and its switch, drawn outward along +x."""
     n_bus = LATCH_N_TOP - 0.15
     p_bus = LATCH_P_BOTTOM + 0.15
@@ -382,38 +397,69 @@ def draw_half(sheet):
     sheet.vline("m3", points["l"]["pad"], CHANNEL[0], CHANNEL[2])
     sheet.stack(points["t"]["pad"], CHANNEL[1], 1, 3)
 
-    # Switch, its gate strap and its buses
-    switch = sheet.place(SWITCH, SWITCH_X, SWITCH_Y)
+    # Switch, its gate strap and its buses. A switch shorter than the MSB's keeps its top,
+    # so the gate strap and the latch rows stay where the MSB cell has them.
+    device, (width, _), trim, dummy = switch_cell
+    switch = sheet.place(device, SWITCH_X, SWITCH_TOP - device[1] / device[3])
     strap_y = switch.top + 0.4
     sheet.rect("poly", switch.gates[0][0], switch.top + 0.18, switch.gates[-1][1], switch.top + 0.58)
     for left, right in switch.gates:
         sheet.centred("cont", (left + right) / 2, strap_y, 0.16, 0.16)
+
+    # Gate-load dummy beside the switch, every strip on the common node
+    common_strips, right_end = switch.sources(), switch.right
+    if dummy:
+        filler = sheet.place(dummy, switch.right + 0.8, SWITCH_TOP - dummy[1] / dummy[3])
+        sheet.rect("poly", filler.gates[0][0], filler.top + 0.18, filler.gates[-1][1], filler.top + 0.58)
+        for left, right in filler.gates:
+            sheet.centred("cont", (left + right) / 2, strap_y, 0.16, 0.16)
+        common_strips, right_end = common_strips + filler.strips, filler.right
     gate = points["5"]["out"]
     sheet.rect("m1", switch.gates[0][0], strap_y - 0.1, max(switch.gates[-1][1], gate), strap_y + 0.1)
     sheet.vline("m3", gate, strap_y, n_bus)
     sheet.stack(gate, strap_y, 1, 3)
-    common_y = SWITCH_Y + 0.7 * (SWITCH_TOP - SWITCH_Y)
-    drain_y = SWITCH_Y + 0.3 * (SWITCH_TOP - SWITCH_Y)
-    island = RESERVOIR[0] / 2 + 1.4
-    bus(sheet, switch.sources(), common_y, [0, island])
+    common_y = on_grid(switch.y + 0.7 * (switch.top - switch.y))
+    drain_y = on_grid(switch.y + 0.3 * (switch.top - switch.y))
+    island = width / 2 + 1.4
+    bus(sheet, common_strips, common_y, [0, island])
     bus(sheet, switch.drains(), drain_y)
     out_tap = switch.drains()[-1]
     sheet.stack(out_tap, drain_y, 2, 4)
 
     # Well tie beside the switch, because the vdda rail alone is too far from its top end.
     # It keeps the nBuLay space of 1.5 um from the rail's last tie and from the next cell's tie.
-    tie_x = max(switch.right + 1.0, TIES[-1] + 3.0)
+    trim_tap = trim_y = None
+    tie_x = max(right_end + 1.0, TIES[-1] + 3.0)
+
+    # Feedthrough trim beyond the reservoir island, its gate on the strap and both of its
+    # strips on one bus, which the cell takes to the opposite output
+    if trim:
+        trimmer = sheet.place(trim, max(island + 1.2, right_end + 0.8), SWITCH_TOP - trim[1] / trim[3])
+        for left, right in trimmer.gates:
+            centre = (left + right) / 2
+            sheet.rect("poly", min(left, centre - 0.15), trimmer.top + 0.18, max(right, centre + 0.15),
+                       trimmer.top + 0.58)
+            sheet.centred("cont", centre, strap_y, 0.16, 0.16)
+        trim_y = (trimmer.y + trimmer.top) / 2
+        bus(sheet, trimmer.strips, trim_y)
+        trim_tap = trimmer.strips[-1]
+        sheet.stack(trim_tap, trim_y, 2, 4)
+        tie_x = max(tie_x, trimmer.right + 1.0)
     sheet.tap("ntap1", tie_x, VDDA_Y - 0.5, 1.0, SWITCH_TOP - 0.3 - (VDDA_Y - 0.5))
 
     # Common node up to the reservoir's top plate, through an island of Metal5 beside the bottom plate
     sheet.stack(island, common_y, 2, 5)
     sheet.centred("m5", island, common_y, 1.0, 1.0)
     sheet.centred("topvia1", island, common_y, 0.42, 0.42)
-    sheet.rect("tm1", RESERVOIR[0] / 2 - 1.5, common_y - 0.82, island + 0.82, common_y + 0.82)
+    # A small reservoir sits below the common node, so the cell joins the two halves'
+    # Metal5 islands to it with one sheet of TopMetal1 instead
+    if width > 18.0:
+        sheet.rect("tm1", width / 2 - 1.5, common_y - 0.82, island + 0.82, common_y + 0.82)
 
     return {"gate": gate, "clock": points["p"]["pad"], "node": points["l"]["out"],
             "node_gate": points["l"]["pad"], "master": points["t"]["pad"],
             "out_tap": out_tap, "out_y": drain_y, "common_y": common_y,
+            "trim_tap": trim_tap, "trim_y": trim_y,
             "edge": max(cursor + 0.6, tie_x + 2.0, island + 1.7)}
 
 
@@ -527,11 +573,29 @@ def draw_master(sheet, true_pad, complement_pad):
             "m": verticals["m"], "mb": verticals["mb"]}
 
 
-def draw_cell(layout):
-    """Latch and switch cell: two mirrored halves, the master, the reservoir and the rails."""
-    half_cell = layout.create_cell("kd_msb_half")
-    half = draw_half(Sheet(layout, half_cell))
-    cell = layout.create_cell("kd_msb_cell")
+def draw_cell(layout, name="kd_msb", switch_cell=None, spine=True, latch=None):
+    """Latch and switch cell: two mirrored halves, the master, the reservoir and the rails.
+
+    A latch other than kd_lds is drawn in kd_lds's rows, so its devices must fit them.
+    """
+    global LATCH
+    msb_latch = LATCH
+    if latch:
+        for device in HALF + MASTER:
+            if finger(device) < latch[device][1] / latch[device][3]:
+                sys.exit(f"kd_msb_slice: x{device} of {name} has wider fingers than kd_lds's, "
+                         f"which set the rows")
+        LATCH = latch
+    try:
+        return draw_latch_cell(layout, name, switch_cell or (SWITCH, RESERVOIR, None, None), spine)
+    finally:
+        LATCH = msb_latch
+
+
+def draw_latch_cell(layout, name, switch_cell, spine):
+    half_cell = layout.create_cell(f"{name}_half")
+    half = draw_half(Sheet(layout, half_cell), switch_cell)
+    cell = layout.create_cell(f"{name}_cell")
     sheet = Sheet(layout, cell)
     cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(0, 0)))
     cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
@@ -547,8 +611,9 @@ def draw_cell(layout):
         sheet.rect("m1", -edge, y - RAIL / 2, edge, y + RAIL / 2)
     sheet.rect("m3", -edge, OUTA_Y - OUT_RAIL / 2, edge, OUTA_Y + OUT_RAIL / 2)
     sheet.rect("m3", -edge, OUTB_Y - OUT_RAIL / 2, edge, OUTB_Y + OUT_RAIL / 2)
-    sheet.rect("m5", -edge, CKB_Y - 0.5, edge, CKB_Y + 0.5)
-    sheet.rect("m5", -edge, CK_Y - 0.5, edge, CK_Y + 0.5)
+    if spine:
+        sheet.rect("m5", -edge, CKB_Y - 0.5, edge, CKB_Y + 0.5)
+        sheet.rect("m5", -edge, CK_Y - 0.5, edge, CK_Y + 0.5)
 
     # Join the two vssd rails at both sides of the cell
     for x in (-edge + 0.4, edge - 0.4):
@@ -596,16 +661,58 @@ def draw_cell(layout):
     sheet.vline("m4", half["out_tap"], half["out_y"], OUTB_Y)
     sheet.via(3, half["out_tap"], OUTB_Y)
 
+    # Feedthrough trims to the opposite outputs
+    if half["trim_tap"] is not None:
+        sheet.vline("m4", -half["trim_tap"], half["trim_y"], OUTB_Y)
+        sheet.via(3, -half["trim_tap"], OUTB_Y)
+        sheet.vline("m4", half["trim_tap"], half["trim_y"], OUTA_Y)
+        sheet.via(3, half["trim_tap"], OUTA_Y)
+
     # Common node down to its pin, and the reservoir with its bottom plate on vdda
     sheet.stack(0, half["common_y"], 2, 4)
     sheet.vline("m4", 0, half["common_y"], 0)
-    width, length = RESERVOIR
+    width, length = switch_cell[1]
     reservoir = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
-    cell.insert(db.CellInstArray(reservoir.cell_index(), db.Trans(dbu(-width / 2), dbu(RESERVOIR_Y))))
-    for x in (-8.5, -5.0, 5.0, 8.5):
+    cell.insert(db.CellInstArray(reservoir.cell_index(), db.Trans(dbu(-width / 2), dbu(reservoir_y(width)))))
+
+    # Bottom plate to vdda. A small plate takes one stack a side, between the common
+    # node's Metal4 on the axis and the drain taps.
+    plate_taps = (-8.5, -5.0, 5.0, 8.5) if width > 18.0 else (-0.75, 0.75)
+    for x in plate_taps:
         sheet.stack(x, VDDA_Y, 1, 5)
+    if width <= 18.0:
+        reach = width / 2 + 1.4 + 0.82
+        sheet.rect("tm1", -reach, reservoir_y(width) + width - 1.64, reach, half["common_y"] + 0.82)
 
     return cell, pitch, half, master
+
+
+def pin(sheet, layer, name, x, y, width, height):
+    sheet.centred(f"{layer}.pin", x, y, width, height)
+    sheet.text(f"{layer}.pin", name, x, y)
+
+
+def label_cell(sheet, k, axis, half, master):
+    """Data and common-node pins, switch gates and latch nodes of cell k."""
+    pin(sheet, "m3", f"d{k}", axis + master["d"], HEIGHT - 0.3, WIRE, 0.5)
+    pin(sheet, "m4", f"c{k}", axis, 0.3, WIRE, 0.5)
+    sheet.text("m3", f"ga{k}", axis - half["gate"], LATCH_VSSD_Y + 0.8)
+    sheet.text("m3", f"gb{k}", axis + half["gate"], LATCH_VSSD_Y + 0.8)
+
+    # Name the latch nodes that the skew bench starts from, so that they keep their
+    # names when a planted fault leaves the layout without its schematic match
+    sheet.text("m3", f"xl{k}_m", axis + master["m"], MASTER_CHANNEL[1])
+    sheet.text("m3", f"xl{k}_mb", axis + master["mb"], MASTER_CHANNEL[1])
+    sheet.text("m3", f"xl{k}_qa", axis - half["node"], CHANNEL[1])
+    sheet.text("m3", f"xl{k}_qb", axis + half["node"], CHANNEL[1])
+
+
+def label_rails(sheet):
+    pin(sheet, "m3", "outa", 1.0, OUTA_Y, 1.0, 1.0)
+    pin(sheet, "m3", "outb", 1.0, OUTB_Y, 1.0, 1.0)
+    pin(sheet, "m1", "vdda", 1.0, VDDA_Y, 1.0, 0.8)
+    pin(sheet, "m1", "vddd", 1.0, VDDD_Y, 1.0, 0.8)
+    pin(sheet, "m1", "vssd", 1.0, LATCH_VSSD_Y, 1.0, 0.6)
 
 
 def draw_slice(layout):
@@ -616,31 +723,12 @@ def draw_slice(layout):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dbu((k + 0.5) * pitch), 0)))
 
     # Port and probe labels; the spine is fed at the middle of cell 3
-    def pin(layer, name, x, y, width, height):
-        sheet.centred(f"{layer}.pin", x, y, width, height)
-        sheet.text(f"{layer}.pin", name, x, y)
-
     for k in range(CELLS):
-        axis = (k + 0.5) * pitch
-        pin("m3", f"d{k}", axis + master["d"], HEIGHT - 0.3, WIRE, 0.5)
-        pin("m4", f"c{k}", axis, 0.3, WIRE, 0.5)
-        sheet.text("m3", f"ga{k}", axis - half["gate"], LATCH_VSSD_Y + 0.8)
-        sheet.text("m3", f"gb{k}", axis + half["gate"], LATCH_VSSD_Y + 0.8)
-
-        # Name the latch nodes that the skew bench starts from, so that they keep their
-        # names when a planted fault leaves the layout without its schematic match
-        sheet.text("m3", f"xl{k}_m", axis + master["m"], MASTER_CHANNEL[1])
-        sheet.text("m3", f"xl{k}_mb", axis + master["mb"], MASTER_CHANNEL[1])
-        sheet.text("m3", f"xl{k}_qa", axis - half["node"], CHANNEL[1])
-        sheet.text("m3", f"xl{k}_qb", axis + half["node"], CHANNEL[1])
+        label_cell(sheet, k, (k + 0.5) * pitch, half, master)
     centre = CELLS * pitch / 2
-    pin("m5", "ck", centre, CK_Y, 1.0, 0.9)
-    pin("m5", "ckb", centre, CKB_Y, 1.0, 0.9)
-    pin("m3", "outa", 1.0, OUTA_Y, 1.0, 1.0)
-    pin("m3", "outb", 1.0, OUTB_Y, 1.0, 1.0)
-    pin("m1", "vdda", 1.0, VDDA_Y, 1.0, 0.8)
-    pin("m1", "vddd", 1.0, VDDD_Y, 1.0, 0.8)
-    pin("m1", "vssd", 1.0, LATCH_VSSD_Y, 1.0, 0.6)
+    pin(sheet, "m5", "ck", centre, CK_Y, 1.0, 0.9)
+    pin(sheet, "m5", "ckb", centre, CKB_Y, 1.0, 0.9)
+    label_rails(sheet)
     return top, pitch
 
 

@@ -24,8 +24,9 @@ def first_after(times, start, what):
     return later[0]
 
 
-def skew_figures(gates, nodes):
+def skew_figures(gates, nodes, cells=range(CELLS)):
     """Gate skew, cell spread, common-node excursion and clock timing of a skew record."""
+    cells = list(cells)
     vdd = float(np.median(nodes["vddd"]))
     half = 0.5 * vdd
     settle = SETTLE_NS * 1e-9
@@ -34,7 +35,7 @@ def skew_figures(gates, nodes):
     t = gates["time"]
     skews = []
     crossing_times = {}
-    for k in range(CELLS):
+    for k in cells:
         try:
             pairs = pair_skew(t, gates[f"ga{k}"], gates[f"gb{k}"], half)
         except ValueError as error:
@@ -53,7 +54,7 @@ def skew_figures(gates, nodes):
               f"ga falling {', '.join(f'{1e12 * s:.2f}' for s in falling)} ps")
     signed = worst(skews)
 
-    # Spread of the switching times between the seven cells at each write
+    # Spread of the switching times between the cells at each write
     spread = max(max(group) - min(group) for group in crossing_times.values())
 
     # Clock timing: branch arrival of ckb and the delay from the clk input to the gates
@@ -78,13 +79,13 @@ def skew_figures(gates, nodes):
 
         # Common node: rise over its value at the clock edge, until the next rising edge
         window = (tn >= edge) & (tn <= edge + 2.4e-9)
-        for k in range(CELLS):
+        for k in cells:
             node = nodes[f"c{k}"]
             excursion = max(excursion, float(node[window].max() - np.interp(edge, tn, node)))
     if not delays:
         raise ValueError("no gate crossing follows a falling clock edge")
 
-    print(f"skew: {len(skews)} data edges over {CELLS} cells, VDD {vdd:.3f} V")
+    print(f"skew: {len(skews)} data edges over {len(cells)} cells, VDD {vdd:.3f} V")
     return {
         "skew_ps": abs(signed) * 1e12,
         "skew_signed_ps": signed * 1e12,
@@ -95,12 +96,15 @@ def skew_figures(gates, nodes):
     }
 
 
-def main():
+def main(cells=range(CELLS)):
+    cells = list(cells)
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    gate_columns = [f"{side}{k}" for k in cells for side in ("ga", "gb")]
+    node_columns = ["clk", "cksb", "ckmb", "cklb", "vddd"] + [f"c{k}" for k in cells]
     with exit_on_error("skew"):
-        gates = read_wrdata(os.path.join(folder, GATE_FILE), GATE_COLUMNS)
-        nodes = read_wrdata(os.path.join(folder, NODE_FILE), NODE_COLUMNS)
-        figures = skew_figures(gates, nodes)
+        gates = read_wrdata(os.path.join(folder, GATE_FILE), gate_columns)
+        nodes = read_wrdata(os.path.join(folder, NODE_FILE), node_columns)
+        figures = skew_figures(gates, nodes, cells)
     print(f"skew_ps = {figures['skew_ps']:.2f}")
     print(f"skew_signed_ps = {figures['skew_signed_ps']:.2f}")
     print(f"cell_spread_ps = {figures['cell_spread_ps']:.2f}")
