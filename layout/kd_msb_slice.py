@@ -40,7 +40,7 @@ HALF = ["la_p", "la_n", "pa_p", "pa_n", "ta_p", "ta_n", "a1_p", "a1_n", "a2_p", 
 MIRROR = {"la": "lb", "pa": "pb", "ta": "tb", "a1": "b1", "a2": "b2", "a3": "b3", "a4": "b4", "a5": "b5"}
 
 
-def read_subcircuit(file_name, subcircuit):
+def read_subcircuit(file_name, subcircuit, owner="kd_msb_slice"):
     """Devices of one subcircuit by instance name, without the leading x: (model, w, l, ng)."""
     path = os.path.join(CELL_FOLDER, file_name)
     lines, inside, found = [], False, False
@@ -59,7 +59,7 @@ def read_subcircuit(file_name, subcircuit):
             elif inside:
                 lines.append(line)
     if not found:
-        sys.exit(f"kd_msb_slice: {file_name} has no subcircuit {subcircuit}")
+        sys.exit(f"{owner}: {file_name} has no subcircuit {subcircuit}")
 
     devices = {}
     for line in lines:
@@ -67,30 +67,30 @@ def read_subcircuit(file_name, subcircuit):
         where = f"{file_name}, {words[0]}"
         name = words[0][1:]
         if not words[0].startswith("x"):
-            sys.exit(f"kd_msb_slice: {where}: only kit devices called as x instances are drawn")
+            sys.exit(f"{owner}: {where}: only kit devices called as x instances are drawn")
         if name in devices:
-            sys.exit(f"kd_msb_slice: {where}: instance named twice")
+            sys.exit(f"{owner}: {where}: instance named twice")
         model = [word for word in words[1:] if "=" not in word][-1]
         if model not in MODELS:
-            sys.exit(f"kd_msb_slice: {where}: model {model} has no PCell here")
+            sys.exit(f"{owner}: {where}: model {model} has no PCell here")
         values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         if set(values) - {"w", "l", "ng"} or not {"w", "l"} <= set(values):
-            sys.exit(f"kd_msb_slice: {where}: the drawing takes w, l and ng only, not {' '.join(sorted(values))}")
-        devices[name] = (MODELS[model], micrometres(values["w"], where), micrometres(values["l"], where),
-                         count(values.get("ng", "1"), where))
+            sys.exit(f"{owner}: {where}: the drawing takes w, l and ng only, not {' '.join(sorted(values))}")
+        devices[name] = (MODELS[model], micrometres(values["w"], where, owner),
+                         micrometres(values["l"], where, owner), count(values.get("ng", "1"), where, owner))
     return devices
 
 
-def micrometres(text, where):
+def micrometres(text, where, owner="kd_msb_slice"):
     match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(m|u|n|p)?", text)
     if not match:
-        sys.exit(f"kd_msb_slice: {where}: cannot read the size {text}")
+        sys.exit(f"{owner}: {where}: cannot read the size {text}")
     return round(float(match[1]) * SCALE[match[2] or ""], 6)
 
 
-def count(text, where):
+def count(text, where, owner="kd_msb_slice"):
     if not text.isdigit() or int(text) < 1:
-        sys.exit(f"kd_msb_slice: {where}: cannot read ng={text}")
+        sys.exit(f"{owner}: {where}: cannot read ng={text}")
     return int(text)
 
 
@@ -99,7 +99,7 @@ def mirrored(name):
     return f"{MIRROR[stem]}_{kind}" if stem in MIRROR else None
 
 
-def check_instances(file_name, devices, drawn, mirrors):
+def check_instances(file_name, devices, drawn, mirrors, owner="kd_msb_slice"):
     """Refuse a cell whose instances differ from those drawn, or whose two sides differ."""
     expected = set(drawn) | {mirror for mirror in mirrors.values() if mirror}
     missing = sorted(expected - set(devices))
@@ -107,20 +107,20 @@ def check_instances(file_name, devices, drawn, mirrors):
     if missing or unknown:
         problems = [f"x{name} is missing" for name in missing]
         problems += [f"x{name} has no place in the drawing" for name in unknown]
-        sys.exit(f"kd_msb_slice: {file_name}: {', '.join(problems)}")
+        sys.exit(f"{owner}: {file_name}: {', '.join(problems)}")
     for name, mirror in mirrors.items():
         if mirror and devices[name] != devices[mirror]:
-            sys.exit(f"kd_msb_slice: {file_name}: x{mirror} ({size(devices[mirror])}) differs from x{name} "
+            sys.exit(f"{owner}: {file_name}: x{mirror} ({size(devices[mirror])}) differs from x{name} "
                      f"({size(devices[name])}), but one half is drawn for both sides")
     for name in drawn:
         model, w, _, ng = devices[name]
         kind = {"p": "pmos", "n": "nmos"}.get(name.rpartition("_")[2])
         if kind and model != kind:
-            sys.exit(f"kd_msb_slice: {file_name}: x{name} is drawn as {kind}, not {model}")
+            sys.exit(f"{owner}: {file_name}: x{name} is drawn as {kind}, not {model}")
 
         # Refuse fingers off the 10 nm grid, which the kit's PCells draw without contacts
         if model != "cmim" and round(w / ng * 1000, 6) % 10:
-            sys.exit(f"kd_msb_slice: {file_name}: x{name} has fingers of {w / ng:g} um, "
+            sys.exit(f"{owner}: {file_name}: x{name} has fingers of {w / ng:g} um, "
                      f"not a multiple of 10 nm")
 
 

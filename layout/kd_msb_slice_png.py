@@ -9,8 +9,8 @@ PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "kl
 HIDDEN = {"TEXT", "HeatTrans", "Substrate", "nBuLay"}
 
 
-def main():
-    source, target = sys.argv[1], sys.argv[2]
+def save_picture(source, target, width, height, owner):
+    """Picture of a GDS with the kit's layer colours, marker layers hidden."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -26,8 +26,12 @@ def main():
     view.zoom_fit()
 
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    view.save_image(target, 1400, 300)
-    print(f"kd_msb_slice: picture written to {target}, {os.path.getsize(target) // 1024} kB")
+    view.save_image(target, width, height)
+    print(f"{owner}: picture written to {target}, {os.path.getsize(target) // 1024} kB")
+
+
+def main():
+    save_picture(sys.argv[1], sys.argv[2], 1400, 300, "kd_msb_slice")
 
 
 if __name__ == "__main__":
