@@ -111,21 +111,27 @@ published-latch:
 	$(PYTHON) -m kedrin.published_latch $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product \
 		--samples $(PUBLISHED_SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
 
-# The MSB slice is drawn by a klayout.db script with the kit's PCells. The GDS stays in
-# build/, and the picture in doc/plots is redrawn from it.
+# The MSB slice and the clock driver are drawn by klayout.db scripts with the kit's PCells.
+# The GDS stays in build/, and the pictures in doc/plots are redrawn from it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/layout/kd_msb_slice.gds
+CLKDRV_GDS := build/layout/kd_clkdrv.gds
 
 SLICE_MERGED := build/layout/kd_msb_slice.merged.spice
+CLKDRV_MERGED := build/layout/kd_clkdrv.merged.spice
 
 # The whole DAC's configuration simulates Magic's extraction with the fingers of each device
-# joined again (layout/merge_fingers.py), and the slice's own configuration Magic's netlist.
+# joined again (layout/merge_fingers.py), and each block's own configuration Magic's netlist.
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/kd_msb_slice.py $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/kd_msb_slice_png.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png
 	signoff extract signoff/kd_msb_slice.toml kd_msb_slice
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_msb_slice.spice $(SLICE_MERGED)
+	$(LAYOUT_PYTHON) layout/kd_clkdrv.py $(CLKDRV_GDS)
+	$(LAYOUT_PYTHON) layout/kd_clkdrv_png.py $(CLKDRV_GDS) doc/plots/kd_clkdrv_layout.png
+	signoff extract signoff/kd_clkdrv.toml kd_clkdrv
+	$(PYTHON) layout/merge_fingers.py build/extracted/kd_clkdrv.spice $(CLKDRV_MERGED)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside
 # CI; the results are recorded in doc/crossings.rst

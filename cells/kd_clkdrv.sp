@@ -1,5 +1,8 @@
 * Clock driver
 .subckt kd_clkdrv clk cks cksb ckm ckmb ckl cklb vddd vssd
+* The driver is drawn (layout/kd_clkdrv.py), so its trunk and branch wiring come from
+* extraction and this netlist is the LVS reference.
+
 * receiver
 xr1_p clkn clk vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ small load on the 50 ohm line
 xr1_n clkn clk vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -28,10 +31,6 @@ xdb1_n db1 ckb0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdb2_p ckbd db1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdb2_n ckbd db1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* trunk wiring to the branch drivers
-xcw_ck0 ck0 vssd cparasitic c=8f $ 40 um of trunk
-xcw_ckb0 ckb0 vssd cparasitic c=8f $ 40 um of trunk
-
 * Branch drivers are scaled with their loads (slice 7 cells and spine, middle 15, LSB 3),
 * so every branch has the same RC and the same edge time.
 * slice branch
@@ -47,8 +46,6 @@ xsb1_p sb1 ckb0 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xsb1_n sb1 ckb0 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1
 xsb2_p cksb sb1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=8
 xsb2_n cksb sb1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
-xcw_cks cks vssd cparasitic c=20f $ 100 um from the driver to the slice spine
-xcw_cksb cksb vssd cparasitic c=20f $ 100 um from the driver to the slice spine
 
 * middle branch
 * The first stages of the middle and LSB branches are larger than their share of the load,
@@ -61,8 +58,6 @@ xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
 xmb2_p ckmb mb1 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4
 xmb2_n ckmb mb1 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
-xcw_ckm ckm vssd cparasitic c=60f $ 300 um run along the 15 middle cells
-xcw_ckmb ckmb vssd cparasitic c=60f $ 300 um run along the 15 middle cells
 
 * LSB branch
 xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
@@ -73,6 +68,4 @@ xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
 xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.7u l=0.13u ng=1
 xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
 xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
-xcw_ckl ckl vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
-xcw_cklb cklb vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
 .ends kd_clkdrv
