@@ -111,14 +111,16 @@ published-latch:
 	$(PYTHON) -m kedrin.published_latch $(PUBLISHED_RUNS)/published $(PUBLISHED_RUNS)/product \
 		--samples $(PUBLISHED_SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
 
-# The slices are drawn by klayout.db scripts with the kit's PCells. The GDS stays in
-# build/, and the pictures in doc/plots are redrawn from it.
+# The slices and the clock driver are drawn by klayout.db scripts with the kit's PCells.
+# The GDS stays in build/, and the pictures in doc/plots are redrawn from it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/layout/kd_msb_slice.gds
+CLKDRV_GDS := build/layout/kd_clkdrv.gds
 
 SLICE_MERGED := build/layout/kd_msb_slice.merged.spice
 LOW_GDS := build/layout/kd_low_slice.gds
 LOW_MERGED := build/layout/kd_low_slice.merged.spice
+CLKDRV_MERGED := build/layout/kd_clkdrv.merged.spice
 
 # The whole DAC's configuration simulates Magic's extraction with the fingers of each device
 # joined again (layout/merge_fingers.py), and each block's own configuration Magic's netlist.
@@ -133,6 +135,10 @@ layout:
 	$(LAYOUT_PYTHON) layout/picture.py $(LOW_GDS) doc/plots/kd_low_slice_binary.png 1400 480 0 0 200 68.6
 	signoff extract signoff/kd_low_slice.toml kd_low_slice
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_low_slice.spice $(LOW_MERGED)
+	$(LAYOUT_PYTHON) layout/kd_clkdrv.py $(CLKDRV_GDS)
+	$(LAYOUT_PYTHON) layout/picture.py $(CLKDRV_GDS) doc/plots/kd_clkdrv_layout.png 1400 240
+	signoff extract signoff/kd_clkdrv.toml kd_clkdrv
+	$(PYTHON) layout/merge_fingers.py build/extracted/kd_clkdrv.spice $(CLKDRV_MERGED)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside
 # CI; the results are recorded in doc/crossings.rst

@@ -1,5 +1,8 @@
 * Clock driver
 .subckt kd_clkdrv clk cks cksb ckm ckmb ckl cklb vddd vssd
+* The driver is drawn (layout/kd_clkdrv.py), so its trunk and branch wiring come from
+* extraction and this netlist is the LVS reference.
+
 * receiver
 xr1_p clkn clk vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ small load on the 50 ohm line
 xr1_n clkn clk vssd vssd sg13_lv_nmos w=1u l=0.13u ng=1
@@ -28,17 +31,11 @@ xdb1_n db1 ckb0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdb2_p ckbd db1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdb2_n ckbd db1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* trunk wiring to the branch drivers
-xcw_ck0 ck0 vssd cparasitic c=8f $ 40 um of trunk
-xcw_ckb0 ckb0 vssd cparasitic c=8f $ 40 um of trunk
-
 * Branch drivers are scaled with their loads (slice 7 cells and spine, middle 15, LSB 3),
-* so every branch has the same RC and the same edge time.
+* so every branch has the same RC and the same edge time. The three branches rise together
+* at the slices' pins, because every latch takes the same time from ckb to its gates; each
+* low switch's feedthrough trim then sets its step on the MSB cell's (steps bench).
 * slice branch
-* The first stage is narrower than its share, so cks and cksb rise about 34 ps after ckmb
-* and cklb at tt. The drawn MSB latch reaches its switch gates that much sooner than the
-* middle and binary latches, which are still schematics, and the delay of this stage
-* follows theirs over the corners (steps bench). The output stage keeps the spine's edge.
 xsk1_p sk1 ck0 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xsk1_n sk1 ck0 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1
 xsk2_p cks sk1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=8
@@ -47,32 +44,26 @@ xsb1_p sb1 ckb0 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 xsb1_n sb1 ckb0 vssd vssd sg13_lv_nmos w=1.2u l=0.13u ng=1
 xsb2_p cksb sb1 vddd vddd sg13_lv_pmos w=17.6u l=0.13u ng=8
 xsb2_n cksb sb1 vssd vssd sg13_lv_nmos w=8.8u l=0.13u ng=4
-xcw_cks cks vssd cparasitic c=20f $ 100 um from the driver to the slice spine
-xcw_cksb cksb vssd cparasitic c=20f $ 100 um from the driver to the slice spine
 
 * middle branch
-* The first stages of the middle and LSB branches are larger than their share of the load,
-* trimmed so that ckmb and cklb rise with cksb, and the LSB output stage gives cklb the slope of cksb.
-xmk1_p mk1 ck0 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
-xmk1_n mk1 ck0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+* The first stages of the middle and LSB branches are trimmed so that ckmb and cklb rise
+* with cksb on the extracted slices' spines.
+xmk1_p mk1 ck0 vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1
+xmk1_n mk1 ck0 vssd vssd sg13_lv_nmos w=1.3u l=0.13u ng=1
 xmk2_p ckm mk1 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4
 xmk2_n ckm mk1 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
-xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
-xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
+xmb1_p mb1 ckb0 vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1
+xmb1_n mb1 ckb0 vssd vssd sg13_lv_nmos w=1.3u l=0.13u ng=1
 xmb2_p ckmb mb1 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4
 xmb2_n ckmb mb1 vssd vssd sg13_lv_nmos w=6.5u l=0.13u ng=2
-xcw_ckm ckm vssd cparasitic c=60f $ 300 um run along the 15 middle cells
-xcw_ckmb ckmb vssd cparasitic c=60f $ 300 um run along the 15 middle cells
 
 * LSB branch
-xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
-xlk1_n lk1 ck0 vssd vssd sg13_lv_nmos w=0.7u l=0.13u ng=1
-xlk2_p ckl lk1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
-xlk2_n ckl lk1 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
-xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1
-xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.7u l=0.13u ng=1
-xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
-xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=2u l=0.13u ng=1
-xcw_ckl ckl vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
-xcw_cklb cklb vssd cparasitic c=15f $ 75 um run along the 3 LSB cells
+xlk1_p lk1 ck0 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xlk1_n lk1 ck0 vssd vssd sg13_lv_nmos w=0.42u l=0.13u ng=1
+xlk2_p ckl lk1 vddd vddd sg13_lv_pmos w=3.2u l=0.13u ng=2
+xlk2_n ckl lk1 vssd vssd sg13_lv_nmos w=1.6u l=0.13u ng=1
+xlb1_p lb1 ckb0 vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xlb1_n lb1 ckb0 vssd vssd sg13_lv_nmos w=0.42u l=0.13u ng=1
+xlb2_p cklb lb1 vddd vddd sg13_lv_pmos w=3.2u l=0.13u ng=2
+xlb2_n cklb lb1 vssd vssd sg13_lv_nmos w=1.6u l=0.13u ng=1
 .ends kd_clkdrv

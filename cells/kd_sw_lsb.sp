@@ -15,6 +15,6 @@ xda c ga c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ the middle switch less this o
 xdb c gb c vdda sg13_lv_pmos w=8.75u l=0.7u ng=1 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
-xfa outb ga outb vdda sg13_lv_pmos w=1.9u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt
-xfb outa gb outa vdda sg13_lv_pmos w=1.9u l=0.13u ng=1 $ mirror of xfa
+xfa outb ga outb vdda sg13_lv_pmos w=1.07u l=0.13u ng=1 $ trimmed for the MSB cell's centroid at tt, ss_hot and ff_cold
+xfb outa gb outa vdda sg13_lv_pmos w=1.07u l=0.13u ng=1 $ mirror of xfa
 .ends kd_sw_lsb

@@ -16,6 +16,6 @@ xdb c gb c vdda sg13_lv_pmos w=13.12u l=0.7u ng=2 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
 * The steps bench does not step this cell, so its trim follows the 4 LSB and 1 LSB cells'.
-xfa outb ga outb vdda sg13_lv_pmos w=0.95u l=0.13u ng=1 $ half the 4 LSB cell's trim for half its current
-xfb outa gb outa vdda sg13_lv_pmos w=0.95u l=0.13u ng=1 $ mirror of xfa
+xfa outb ga outb vdda sg13_lv_pmos w=0.54u l=0.13u ng=1 $ half the 4 LSB cell's trim for half its current
+xfb outa gb outa vdda sg13_lv_pmos w=0.54u l=0.13u ng=1 $ mirror of xfa
 .ends kd_sw_lsb2

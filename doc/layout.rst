@@ -1,5 +1,15 @@
-MSB slice layout
-================
+Layout
+======
+
+The switch array is drawn in two slices that abut in one row: the MSB slice
+(``kd_msb_slice``, seven cells) and the low slice (``kd_low_slice``, the
+fifteen middle and three binary cells). They share the rows, rails and output
+rails, so the ``outa``/``outb`` rails, ``vdda``, ``vddd`` and ``vssd`` run
+through from one slice into the other. The clock driver (``kd_clkdrv``) sits
+above the row and lands its three branches on the slices' clock spines.
+
+MSB slice
+---------
 
 The MSB slice (``kd_msb_slice``) is drawn by ``layout/kd_msb_slice.py``, a
 klayout.db script that places the kit's PCells (library ``SG13_dev``) one at a
@@ -14,7 +24,7 @@ because the extraction gives them.
 The picture is drawn from the layout by ``make layout``.
 
 Floorplan
----------
+~~~~~~~~~
 
 The seven latch and switch cells stand side by side at a pitch of 68.0 um, and
 the slice measures 476.0 by 68.6 um. Every cell is one subcell, placed seven
@@ -80,7 +90,7 @@ capacitance only, so the spine adds load to ``ck`` and ``ckb`` but no
 difference of arrival between the cells.
 
 Mirroring
----------
+~~~~~~~~~
 
 One side of the cell (weak latch inverter, transmission gate, true inverter,
 the five buffer stages and the switch) is drawn once as the subcell
@@ -104,7 +114,7 @@ long before the write, and ``ckbn`` and ``ckbd`` drop on Metal3 on either side
 of the axis to both transmission gates.
 
 Device sizes
-------------
+~~~~~~~~~~~~
 
 The script reads every device's ``w``, ``l`` and ``ng`` from
 ``cells/kd_lds.sp`` and ``cells/kd_sw_msb.sp`` by instance name, and the
@@ -130,7 +140,7 @@ The script stops with a message that names the instance when:
   cannot read.
 
 Labels
-------
+~~~~~~
 
 Every port of ``kd_msb_slice`` is labelled on its pin layer in the top cell.
 The switch gates and the latch nodes that the skew bench starts from are
@@ -167,7 +177,7 @@ layout without its schematic match.
      - ``m``, ``mb``, ``qa`` and ``qb`` of each cell
 
 Checks
-------
+~~~~~~
 
 Run the drawn checks with::
 
@@ -220,7 +230,7 @@ it between the two. The common node ``c3`` carries 59.47 fF of wiring besides
 the reservoir. The other six cells read the same within 0.01 fF.
 
 Skew
-----
+~~~~
 
 The skew row is judged on the extracted slice. The figures below are from
 ``signoff sim crossings/crossings.toml skew`` on commit ``0f82fb4``, whose
@@ -263,7 +273,7 @@ stays within 0.22 ps of zero. In the same run the seven crossings of the
 specification's ranges read 0.39 to 2.85 ps, the largest at ff_hot_low.
 
 Planted layout faults
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/fault_latch_node_wire.patch`` adds a meander of Metal4 to
 ``b1`` of cell 3, six arms of 28 um, 1.2 um wide, over that side's PMOS row,
@@ -320,6 +330,117 @@ which widens the pitch to 69.8 um. With the patch applied and the slice
 redrawn in a copy of commit ``144acfe``, ``signoff run
 signoff/kd_msb_slice.toml --only drc,lvs`` finds no DRC violation, and LVS
 still matches (357 devices).
+
+Low slice
+---------
+
+The low slice (``kd_low_slice``) is drawn by ``layout/kd_low_slice.py``, which
+takes its cell from the MSB slice's script with another latch, switch and
+reservoir. Its LVS reference is ``cells/kd_low_slice.sp`` with
+``cells/kd_lds_light.sp`` and the four switch cells (``kd_sw_mid``,
+``kd_sw_lsb``, ``kd_sw_lsb2``, ``kd_sw_lsb1``). ``make layout`` writes
+``build/layout/kd_low_slice.gds`` and the pictures below, the whole slice and
+its three binary cells.
+
+.. image:: plots/kd_low_slice_layout.png
+
+.. image:: plots/kd_low_slice_binary.png
+
+Floorplan
+~~~~~~~~~
+
+The eighteen cells stand at a pitch of 45.0 um, and the slice measures 810.0 by
+68.6 um. The binary cells (4, 2 and 1 LSB, cells 22 to 24) come first, next
+to the MSB slice and under the clock driver, and the middle cells 7 to 21
+follow. Every row sits at the MSB cell's height, so the rails meet the MSB
+slice's at the common edge. The pitch is set by the latch rows, because the
+latch (``kd_lds_light``) has the MSB cell's four first buffer stages and a
+final stage of 7.6/3.5 um, scaled by 1/16 with the middle switch.
+
+A switch cell that is shorter than the MSB's keeps its top at the MSB
+switch's top, so the gate strap and the latch above it do not move. Beside
+the switch stand, in each half:
+
+- the gate-load dummy of a binary cell (``xda``, ``xdb``), whose strips all
+  join the common-node bus,
+- the Metal5 island of the reservoir's top plate,
+- the feedthrough trim (``xfa``, ``xfb``), whose gate sits on the switch's gate
+  strap and whose two strips drop on Metal4 to the opposite output rail.
+
+Every cell has the middle cell's 9.57 um reservoir (137 fF). Its bottom plate
+covers the ``vdda`` rail and is tied to it by one stack of vias a side, between
+the common node's Metal4 on the axis and the drain taps. One sheet of
+TopMetal1 joins the two Metal5 islands to the top plate.
+
+The slice carries two clock spines on Metal5, split between the binary and the
+middle cells: ``ckl``/``cklb`` over cells 22 to 24 and ``ckm``/``ckmb`` over
+cells 7 to 21. Both end 0.3 um inside the slice's edges, so neither touches
+the MSB slice's spine.
+
+Labels follow the MSB slice: ``d7`` to ``d24`` and ``c7`` to ``c24`` as pins,
+``ga7`` to ``gb24`` and ``xl7_m`` to ``xl24_qb`` as Metal3 text. A bench that
+instantiates ``kd_dac`` reaches the latch nodes as ``xdac.xlow.xl7_m``,
+because signoff flattens the node names of a drawn cell only where the deck
+instantiates it.
+
+Checks
+~~~~~~
+
+``signoff run signoff/kd_low_slice.toml`` on commit ``0d5737e`` finds no DRC
+violation, and LVS matches 924 devices and 45 ports. Magic's netlist has 1,840
+transistors, one for each finger, and 2,375 capacitors with 2,363 fF of wiring.
+For middle cell 14 the two paths carry the same wiring within 0.01 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - True side (fF)
+     - Complement side (fF)
+   * - ``qa``, ``qb``
+     - 6.78
+     - 6.78
+   * - ``xa``, ``xb``
+     - 4.47
+     - 4.47
+   * - ``a1``, ``b1``
+     - 3.64
+     - 3.64
+   * - ``a2``, ``b2``
+     - 5.45
+     - 5.45
+   * - ``a3``, ``b3``
+     - 6.25
+     - 6.25
+   * - ``a4``, ``b4``
+     - 5.95
+     - 5.95
+   * - ``ga``, ``gb``
+     - 8.87
+     - 8.87
+
+The clock spines carry 111.0 fF (``ckm``), 92.1 fF (``ckmb``), 22.2 fF
+(``ckl``) and 18.5 fF (``cklb``), and each output rail 188.5 fF.
+
+The skew row of the low slice's configuration (``benches/skew_low.sp``, every
+cell toggling, at most 5 ps) reads 2.12 ps at tt, 2.46 ps at ss_hot, 2.71 ps
+at ss_cold and 1.87 ps at ff_cold on the extracted slice (``signoff sim
+signoff/kd_low_slice.toml skew`` on the tree of commit ``0d5737e``). The
+middle cells read about 2 ps, the binary cells up to 2.71 ps. How the slice
+came to these figures is in ``doc/failures/low_slice_skew.rst``.
+
+Planted layout fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/fault_low_slice_wire.patch`` gives ``b1`` of middle cell 14 a
+meander of Metal4 over its PMOS row, six arms of 18 um, 1.2 um wide. In the
+extracted netlist of a patched copy of commit ``0d5737e``, the wiring of
+``b1`` rises from 3.64 to 8.62 fF, and the skew row reads 5.74 ps at tt,
+8.39 ps at ss_hot, 8.33 ps at ss_cold and 4.34 ps at ff_cold, so it fails at
+three corners. Arms of 12 um, starting at ``b1``'s vertical, read 4.37, 6.15,
+6.14 and 3.42 ps. The ``faults`` check of ``signoff run
+signoff/kd_low_slice.toml`` plants the patch, runs ``make layout`` in the copy
+and expects the skew row to fail.
 
 Netlist of the whole DAC
 ------------------------

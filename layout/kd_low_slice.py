@@ -15,17 +15,18 @@ LATCH = msb.read_latch("kd_lds_light")
 
 
 def read_switch(subcircuit):
-    """Switch pair, reservoir, feedthrough trim and any gate-load dummy of one switch cell."""
+    """Switch pair, reservoir, and any feedthrough trim and gate-load dummy of one switch cell."""
     file_name = f"{subcircuit}.sp"
     devices = msb.read_subcircuit(file_name, subcircuit)
-    drawn, mirrors = ["ma", "cn", "fa"], {"ma": "mb", "fa": "fb"}
-    if "da" in devices:
-        drawn, mirrors = drawn + ["da"], {**mirrors, "da": "db"}
+    drawn, mirrors = ["ma", "cn"], {"ma": "mb"}
+    for device, twin in (("fa", "fb"), ("da", "db")):
+        if device in devices:
+            drawn, mirrors = drawn + [device], {**mirrors, device: twin}
     msb.check_instances(file_name, devices, drawn, mirrors)
     if any(devices[name][0] != "pmos" for name in mirrors) or devices["cn"][0] != "cmim":
         sys.exit(f"kd_low_slice: {file_name}: {', '.join('x' + name for name in mirrors)} must be PMOS "
                  f"and xcn a MIM capacitor")
-    return devices["ma"], devices["cn"][1:3], devices["fa"], devices.get("da")
+    return devices["ma"], devices["cn"][1:3], devices.get("fa"), devices.get("da")
 
 
 def draw_slice(layout):
