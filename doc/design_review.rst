@@ -313,14 +313,16 @@ and the work on them found F7 to F9.
        SNDR (47.96 to 48.58 dB).
      - serious
      - The middle and binary switches lose their gate-load dummies and get
-       retrimmed feedthrough, and the slice's branch starts about 34 ps after
-       the others at tt, a delay that follows the latch path over the
-       corners. Every segment now steps within 10 ps of the MSB cells at the
-       four corners on this netlist; it is set again when the middle and
-       binary cells are drawn.
-     - The ``steps`` bench at four corners
-       (``doc/failures/segment_timing.rst``,
-       ``doc/failures/slice_redesign_sndr.rst``) and the ``sine`` rows.
+       retrimmed feedthrough. Closed on the drawn array: the low slice and the
+       clock driver are drawn, the low latches take ``kd_lds_light``, the
+       three clock branches rise together, and the trims are set on the
+       extracted blocks. The middle and 4 LSB cells step within 7.8 ps of the
+       MSB cells at the four corners. The 1 LSB cell reads up to 33 ps early
+       at ff_cold, with its trim at the kit's narrowest device
+       (``signoff/pending``).
+     - The ``steps`` bench at four corners on commit ``3604f3d``
+       (``doc/failures/segment_timing.rst``, section "Drawn array") and the
+       ``sine`` rows of the CI run.
 
 Planted faults
 --------------
@@ -347,6 +349,10 @@ must make its row fail, or the sign-off run fails.
      - The first buffer node of the complement path (``b1``) in one cell of
        the slice drawn with a 176 um meander that its true twin lacks (R11)
      - ``skew`` of ``signoff/kd_msb_slice.toml``
+   * - ``fault_low_slice_wire``
+     - ``b1`` of middle cell 14 of the low slice drawn with a Metal4 meander
+       of six 18 um arms that its true twin lacks
+     - ``skew`` of ``signoff/kd_low_slice.toml``
    * - ``fault_decoder_off_by_one``
      - The middle thermometer of ``rtl/kd_decoder.sv`` one code off
      - ``decoder_bench``

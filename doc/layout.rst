@@ -442,16 +442,184 @@ three corners. Arms of 12 um, starting at ``b1``'s vertical, read 4.37, 6.15,
 signoff/kd_low_slice.toml`` plants the patch, runs ``make layout`` in the copy
 and expects the skew row to fail.
 
+Clock driver
+------------
+
+The clock driver (``kd_clkdrv``) is drawn by ``layout/kd_clkdrv.py`` with the
+helpers of the slice script, and ``make layout`` writes
+``build/layout/kd_clkdrv.gds``, the picture below and the extracted netlist,
+also with its fingers joined (``build/layout/kd_clkdrv.merged.spice``). The
+script reads every size from ``cells/kd_clkdrv.sp``, which carries no
+estimated wire loads and is the LVS reference. It stops on the same faults as
+the slice script, and also when a ck-side device differs from its ckb twin or
+a landing leaves its window.
+
+.. image:: plots/kd_clkdrv_layout.png
+
+Floorplan
+~~~~~~~~~
+
+The driver is drawn in the switch row's coordinates, whose origin is the MSB
+slice's lower-left corner, so it is placed at the row's origin. The block
+stands above the row, from 570.9 to 617.6 um in x and from 70.1 to 93.5 um in
+y, over the binary cells, and only the landing wires and pads reach below
+y = 69.5 um. Each side is one subcell of inverter columns (NMOS row,
+four-track channel, PMOS row), drawn once and placed twice. The ck side is
+placed as drawn above the lower ``vssd`` rail, and the ckb side is mirrored
+above it about the shared ``vddd`` rail. The receiver (``xr1``, ``xr2`` in
+the ck rows, ``xr3`` in the ckb rows) stands at the left end. From left to
+right a side holds the slice output and first stages, the NOR, the two delay
+inverters, the middle first stage, the LSB first and output stages and the
+middle output stage.
+
+The trunk (``ck0``, ``ckb0``) runs on the lowest channel track from the NOR to
+the four stages that it drives. The delayed clocks cross the axis to the other
+side's NOR on Metal4. Each branch output rises to Metal5, jogs 1.7 um to its
+own side and drops on TopMetal1 to a Metal5 pad on its spine, which carries
+the port label.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - ``cks``, ``cksb``
+     - Metal5 pin
+     - x = 396.0, 400.0 on the MSB slice's spines at y = 67.1, 65.3
+   * - ``ckl``, ``cklb``
+     - Metal5 pin
+     - x = 588.9, 585.5 on the binary spines
+   * - ``ckm``, ``ckmb``
+     - Metal5 pin
+     - x = 616.4, 613.0 on the middle spines
+   * - ``clk``
+     - Metal1 pin
+     - left end of the block, y = 76.35
+   * - ``vddd``, ``vssd``
+     - Metal1 pin
+     - left end of the rails
+
+The slice branch runs about 175 um to the left on TopMetal1, at y = 74.6 um
+(``cks``) and 71.1 um (``cksb``). The LSB outputs turn 12.8 um to the left
+before they drop. The drops of the ckb side pass over the ck side, so the ckb
+outputs carry 1.2 to 1.5 fF more wire.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+On commit ``3604f3d``, ``signoff run signoff/kd_clkdrv.toml --only
+drc,lvs,pex`` finds no DRC violation, LVS matches 46 devices and 9 ports, and
+the extraction holds 156 capacitors with 109.9 fF of wiring. Each net's
+figure is the sum of every capacitor with a terminal on that net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Former estimate (fF)
+   * - ``cks``, ``cksb``
+     - 28.16, 29.28
+     - 20
+   * - ``ckm``, ``ckmb``
+     - 4.58, 5.79
+     - 60
+   * - ``ckl``, ``cklb``
+     - 4.50, 6.01
+     - 15
+   * - ``ck0``, ``ckb0``
+     - 5.94, 5.72
+     - 8
+
+The former estimates of ``ckm`` and ``ckl`` stood for the runs along the
+middle and binary cells. Those spines are part of the low slice's extraction
+(111.0 and 18.5 to 22.2 fF, above).
+
+The driver's own row, ``branch_skew`` of ``signoff/kd_clkdrv.toml`` (at most
+5 ps), is the largest skew in size between ``ckmb`` and ``cklb``, or ``ckm``
+and ``ckl``, at half the supply over both clock edges. Its bench
+(``benches/clkdrv.sp``) drives the schematic DAC with the extracted driver, a
+200 MHz clock through 50 ohm and a held code, so the slices' spines are not
+in its load. The figures below are from ``signoff sim signoff/kd_clkdrv.toml
+clkdrv`` on commit ``3604f3d``, about 90 s of simulation a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``branch_skew`` (ps, at most 5)
+     - ckb rise / fall (ps)
+     - ck rise / fall (ps)
+     - Slice lag (ps)
+     - clk to ``cksb`` (ps)
+   * - tt
+     - 3.56
+     - +1.43 / +3.02
+     - +1.80 / +3.56
+     - 14.9
+     - 487.9
+   * - ss_hot
+     - 4.56
+     - −1.58 / +3.56
+     - −0.78 / +4.56
+     - 25.7
+     - 785.8
+   * - ss_cold
+     - 3.68
+     - −2.67 / +2.68
+     - −1.82 / +3.68
+     - 26.6
+     - 785.7
+   * - ff_cold
+     - 3.03
+     - +2.49 / +2.69
+     - +2.72 / +3.03
+     - 9.7
+     - 330.6
+
+The slice lag is t(``cksb``) minus t(``ckmb``) on the rising edge, and the
+delay runs from the falling edge of ``clk`` to the rising ``cksb``. With the
+slices' spines in the load, as in the whole DAC, the three branches rise
+within 2 ps of each other at tt and ff_cold and within 4.5 ps at ss_hot
+(``steps`` bench, same commit).
+
 Netlist of the whole DAC
 ------------------------
 
-Magic extracts every finger as a device of its own. The slice's configuration
-(``signoff/kd_msb_slice.toml``) simulates that netlist, so each finger draws
-its own mismatch in the skew record. The whole DAC's configuration takes the
-same netlist with the fingers of each device joined again, because the split
+Magic extracts every finger as a device of its own. Each block's own
+configuration (``signoff/kd_msb_slice.toml``, ``signoff/kd_low_slice.toml``,
+``signoff/kd_clkdrv.toml``) simulates that netlist, so each finger draws its
+own mismatch in a skew record. The whole DAC's configuration takes the same
+netlists with the fingers of each device joined again, because the split
 fingers doubled the sine's CPU time (``doc/failures/sine_cpu_time.rst``).
-``make layout`` writes it to ``build/layout/kd_msb_slice.merged.spice`` with
-``layout/merge_fingers.py``, which joins devices that share model, length,
-gate, bulk and both channel nets, adds their widths and junction areas, and
-keeps every capacitor and net. It holds 336 transistors and Magic's 1,164
-capacitors.
+This is signoff's own ``extracted`` key, which must match the schematic and
+hold at least half of Magic's capacitance. ``make layout`` writes the joined
+netlists to ``build/layout/*.merged.spice`` with ``layout/merge_fingers.py``,
+which joins devices that share model, length, gate, bulk and both channel
+nets, adds their widths and junction areas, and keeps every capacitor and net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Magic's transistors
+     - Joined transistors
+     - Capacitors
+   * - ``kd_msb_slice``
+     - 1,414
+     - 336
+     - 1,164
+   * - ``kd_low_slice``
+     - 1,840
+     - 906
+     - 2,375
+   * - ``kd_clkdrv``
+     - 82
+     - 46
+     - 156
+
+The joined fingers also decide the segment timing. The kit's model gives a
+multi-finger device less gate-to-drain charge per finger than lone fingers, so
+every block of the whole DAC uses the same joined netlist, and the trims are
+set there (``doc/failures/segment_timing.rst``).

@@ -434,11 +434,15 @@ def draw_half(sheet, switch_cell):
     # Feedthrough trim beyond the reservoir island, its gate on the strap and both of its
     # strips on one bus, which the cell takes to the opposite output
     if trim:
-        trimmer = sheet.place(trim, max(island + 1.2, right_end + 0.8), SWITCH_TOP - trim[1] / trim[3])
+        # A trim narrower than a strip via's pad stands lower, so the pad keeps its space to
+        # the strap. Its gate rises as drawn to a poly pad under the strap.
+        finger_width = trim[1] / trim[3]
+        top = SWITCH_TOP - max(0.0, 0.45 - finger_width)
+        trimmer = sheet.place(trim, max(island + 1.2, right_end + 0.8), top - finger_width)
         for left, right in trimmer.gates:
             centre = (left + right) / 2
-            sheet.rect("poly", min(left, centre - 0.15), trimmer.top + 0.18, max(right, centre + 0.15),
-                       trimmer.top + 0.58)
+            sheet.rect("poly", left, trimmer.top, right, strap_y)
+            sheet.centred("poly", centre, strap_y, 0.3, 0.3)
             sheet.centred("cont", centre, strap_y, 0.16, 0.16)
         trim_y = (trimmer.y + trimmer.top) / 2
         bus(sheet, trimmer.strips, trim_y)

@@ -647,3 +647,62 @@ middle and binary switches are schematics with the multi-finger model, so the
 trims are set where every switch uses the same model. Which of the two the
 silicon follows is not settled by any run here; it is settled for this DAC
 when the middle and binary cells are drawn and extracted the same way.
+
+Drawn array
+-----------
+
+With the low slice and the clock driver drawn, every block of the whole DAC is
+extracted and joined the same way, and the branch delay and trims of the
+earlier sections were set again. All runs below are ``signoff sim
+signoff/kedrin.toml steps`` on copies of the tree that differ only in the
+sizes given, with ``make layout`` run in each copy. Lags are against MSB cell
+0, up / down step, in ps. Negative is early.
+
+The drawn low slice first kept the schematic sizes (the slice branch 34 ps
+late, trims 3.01, 1.9, 0.95 and 0.44 um). Its middle cells stepped 89 ps
+early at tt with ``kd_lds``, and 119 ps early with ``kd_lds_light``
+(``doc/failures/low_slice_skew.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_cold
+   * - I: middle and LSB first stages weakened (1.02/0.58 um and
+       0.5/0.3 um at 0.38 um length), old trims scaled
+     - mid −1.8 / +3.3, 1 LSB −8.6 / −0.3
+     - mid +79.3 / +85.0
+     - mid −59.5 / −53.7
+   * - K: branches at their share, every trim 0.15 um
+     - mid +42.2 / +43.1, 4 LSB +79.1 / +85.0
+     - mid +44.0 / +47.4
+     - mid +39.8 / +44.5
+   * - P: branches rising together, trims 0.69, 1.07, 0.54 and 0.15 um
+     - mid −2.5 / +1.2, 4 LSB −7.8 / −0.9, 1 LSB −20.4 / −12.7
+     - mid −5.0 / −1.7, 4 LSB +1.7 / +6.3, 1 LSB −2.8 / +1.9
+     - mid +3.9 / +7.5, 4 LSB −7.2 / +0.9, 1 LSB −33.1 / −23.5
+
+Attempt I delayed the low branches by about 100 ps with weak first stages.
+That delay grows 1.6 times at the slow corners and shrinks at ff_cold, while
+the lag it cancels does the opposite, so the middle cells stepped 85 ps late
+at ss_hot and 60 ps early at ff_cold. The lag is not in the latches. With the
+branches together, the middle latch's gates cross within 7 ps of the MSB
+gates at every corner, and the lag lies between the gate crossing and the
+output step, where the feedthrough trims act. Attempt K shows it: with every
+trim at the kit's narrowest device the middle lag is a near constant 42 to
+47 ps, and the shift that a trim gives scales with the corner as that lag
+does (−45, −35 and −55 ps per um at tt, ss_hot and ff_cold).
+
+Attempt P, the product, lets the three branches rise together (within 4.5 ps
+at the spines) and sets each trim from K and I. The middle and 4 LSB cells
+step within 7.8 ps at the four corners (ss_cold: mid −6.5 / −3.0, 4 LSB
+−2.6 / +2.1, 1 LSB −4.6 / +3.5, on commit ``3604f3d``). The 1 LSB cell does
+not meet the 10 ps aim at tt and ff_cold. Its trim is already the kit's
+narrowest device, and the cell without a trim steps 135 to 164 ps late at the
+three corners, because the narrowest device's fixed junction and overlap
+charge make most of the shift. With a 0.54 um trim it read 111 ps early at tt.
+The 1 LSB cell carries 1/1023 of full scale, so its 33 ps lag at ff_cold
+weighs less in the output than 1 ps of the MSB cells.

@@ -17,8 +17,8 @@ Harmonic imaging listens at twice the transmit frequency, which makes that secon
 harmonic the figure that matters.
 
 ```
- code[9:0] ──► kd_decoder (SystemVerilog, d_cosim) ──► t[24:0] ──► 25 × kd_lds ──► switch pairs ──► IOUTA, IOUTB
- CLK ─────────► kd_clkdrv ──► CK, CKB to every kd_lds                                   ▲
+ code[9:0] ──► kd_decoder (SystemVerilog, d_cosim) ──► t[24:0] ──► 25 latches ──► switch pairs ──► IOUTA, IOUTB
+ CLK ─────────► kd_clkdrv ──► three branches to the latches                    ▲
  VREF ────────► kd_refamp ──► replica gate ──R_f──► VBP ──┐                             │
                 kd_casbias (fed from VBP) ────────► VBC ──┴──► kd_array (25 cascoded PMOS sources)
 ```
@@ -98,6 +98,8 @@ cell has them, still write the latch at 1.08 V, but skew the switch gates by
 
 ![The MSB slice, drawn](doc/plots/kd_msb_slice_layout.png)
 
+![The low slice, drawn](doc/plots/kd_low_slice_layout.png)
+
 The model (`kedrin/model/`, `doc/model.rst`) sums every cell's current with
 its own error, its on and off delays, its true-to-complement skew and the
 charge its common node holds back and returns, subtracts what the output
@@ -151,7 +153,7 @@ More targets are run by hand and their results recorded, because they
 take too long or prove a point once:
 
 ```
-make layout       # draws the MSB slice into build/layout/kd_msb_slice.gds and redraws its picture
+make layout       # draws both slices and the clock driver into build/layout/, extracts them and redraws their pictures
 make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
 make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
 make published-latch   # the published cell's NMOS pass gates in a copy, against the transmission gates (doc/datasheet.rst);
@@ -175,10 +177,10 @@ Items that are not met or not built yet are listed with their reasons in
 | `cells/` | One hand-written SPICE subcircuit a block, the top level `kd_dac` among them |
 | `benches/` | ngspice decks of the `sine`, `skew`, `latch`, `steps`, `stability` and `startup` benches, and the decoder's Icarus testbenches in `benches/decoder/` |
 | `flow/` | The decoder's configuration, constraints and script for the stock OpenROAD flow |
-| `layout/` | The klayout.db script that draws the MSB slice, and the one that pictures it |
+| `layout/` | The klayout.db scripts that draw the MSB slice, the low slice and the clock driver, the finger merge and the picture script |
 | `crossings/` | The corners of the crossing runs, outside CI |
 | `rtl/` | The decoder and its cosimulation wrapper |
 | `kedrin/` | Measurements, bench post-processing, the `linearity` and `decoder` command benches, and the model with its `model` bench (`kedrin/model/`) |
-| `signoff/` | The sign-off configurations of the whole DAC and of the drawn slice, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the whole DAC and of each drawn block, the locked limits and the pending list |
 | `tests/` | Tests of the measurements and stimulus, with their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the R4 bias and the published cell's pass gates in `tests/patches/` |
-| `doc/` | The datasheet, the model, the decoder's flow, the design review table, the slice layout, the crossings, the notes on design failures, and the plots with their generator |
+| `doc/` | The datasheet, the model, the decoder's flow, the design review table, the layouts, the crossings, the notes on design failures, and the plots with their generator |
