@@ -15,6 +15,6 @@ xda c ga c vdda sg13_lv_pmos w=15.3u l=0.7u ng=2 $ the middle switch less this o
 xdb c gb c vdda sg13_lv_pmos w=15.3u l=0.7u ng=2 $ mirror of xda
 
 * feedthrough trim, as in kd_sw_mid
-xfa outb ga outb vdda sg13_lv_pmos w=0.25u l=0.13u ng=1 $ trimmed at tt and ff_cold, 420 ps a um there
+xfa outb ga outb vdda sg13_lv_pmos w=0.25u l=0.13u ng=1 $ trimmed between tt and ff_cold, about 420 ps a um (steps bench)
 xfb outa gb outa vdda sg13_lv_pmos w=0.25u l=0.13u ng=1 $ mirror of xfa
 .ends kd_sw_lsb1

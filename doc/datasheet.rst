@@ -138,7 +138,7 @@ Operating conditions
 Using Kedrin
 ------------
 
-The figures in this section come from the CI run of commit ``f2c9f41``
+The figures in this section come from the CI run of commit ``f3c692a``
 (see `Performance`_) unless another run is named.
 
 Clocking and data timing
@@ -151,7 +151,7 @@ closes on the falling edge. The slave transmission gates then open on CKB, and
 the switches move, 1.5 periods after edge *N*. In the ``sine`` bench the codes
 change half a period before the rising edge that takes them, so code *j*
 reaches the switches after the falling edge at *j* + 2 periods, two clock
-cycles after it was applied. The switch gates cross 0.57 to 1.33 ns after
+cycles after it was applied. The switch gates cross 0.51 to 1.21 ns after
 that falling edge (``clk_to_gate_ps`` of the ``skew`` bench, table below).
 
 The decoder's outputs must be settled at the masters 1 ns before the falling
@@ -196,13 +196,13 @@ current. The peaks were read from ``startup.dat`` of each corner.
 Performance
 -----------
 
-Every figure of this section comes from the CI run of commit ``f2c9f41``
+Every figure of this section comes from the CI run of commit ``f3c692a``
 (``.ci/run`` in a fresh clone), read from its sign-off report, unless the
 table names another run. The ``sine``, ``skew`` and ``model`` runs of the
-whole DAC simulate the MSB slice extracted from its layout (capacitance
-only), with the fingers of each device joined again
-(``layout/merge_fingers.py``), and the skew row of the slice's own
-configuration simulates Magic's netlist with every finger a device. The
+whole DAC simulate both slices and the clock driver extracted from their
+layouts (capacitance only), with the fingers of each device joined again
+(``layout/merge_fingers.py``). The rows of each drawn block's own
+configuration simulate Magic's netlist with every finger a device. The
 ``latch``, ``linearity``, ``stability`` and ``startup`` runs simulate
 schematics. The sign-off report labels every row "met on the schematic", so
 the table below names the netlist of each row instead. The decoder runs in
@@ -227,36 +227,54 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - Run
    * - ``sfdr``, differential, 10.9375 MHz (dBc)
      - ≥ 55
-     - 71.49
-     - 70.95
-     - 69.82
-     - 71.74
+     - 70.88
+     - 71.70
+     - 71.79
+     - 70.25
      - binding
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``skew``, switch gates (ps), whole DAC
      - ≤ 5
-     - 0.69
-     - 1.31
-     - 0.51
-     - 0.52
+     - 0.71
+     - 1.35
+     - 0.48
+     - 0.60
      - binding
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
-   * - ``skew`` of the slice's configuration (ps)
+   * - ``skew`` of the low slice's configuration (ps), project row
      - ≤ 5
-     - 2.07
-     - 1.53
-     - 3.42
-     - 0.25
+     - 1.94
+     - 2.28
+     - 2.30
+     - 1.82
+     - binding
+     - extracted low slice, Magic's netlist
+     - CI
+   * - ``branch_skew`` of the clock driver's configuration (ps), project row
+     - ≤ 5
+     - 3.56
+     - 4.56
+     - 3.68
+     - 3.03
+     - binding
+     - extracted driver, Magic's netlist, schematic slices
+     - CI
+   * - ``skew`` of the MSB slice's configuration (ps)
+     - ≤ 5
+     - 2.13
+     - 1.40
+     - 3.26
+     - 0.17
      - binding
      - extracted slice, Magic's netlist
      - CI
    * - ``latch_writes``, failed writes in each of 200 samples
      - 0
      -
-     - 0 in every sample. Smallest rising-node margin 337.3 mV (sample 22).
-     - 0 in every sample. Smallest rising-node margin 320.2 mV (sample 22).
+     - 0 in every sample. Smallest rising-node margin 337.4 mV (sample 22).
+     - 0 in every sample. Smallest rising-node margin 318.1 mV (sample 22).
      -
      - binding
      - schematic
@@ -264,7 +282,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
    * - ``dnl_yield``, share of 100 samples with DNL ≤ 0.5 LSB
      - ≥ 0.95
      -
-     - 1.00. Worst DNL 0.4537 LSB.
+     - 1.00. Worst DNL 0.4539 LSB.
      -
      -
      - binding
@@ -273,7 +291,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
    * - ``inl_yield``, share of 100 samples with INL ≤ 1 LSB
      - ≥ 0.95
      -
-     - 1.00. Worst INL 0.4109 LSB.
+     - 1.00. Worst INL 0.4110 LSB.
      -
      -
      - binding
@@ -281,12 +299,12 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``power``, decoder excluded (mW)
      - ≤ 7
-     - 5.0364
+     - 4.2020
      -
      -
      -
      - binding
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``full_scale`` (mA)
      - 1.96 to 2.04
@@ -295,16 +313,16 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      -
      - binding
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``sndr`` (dB)
      - ≥ 50
-     - 62.16
-     - 61.95
-     - 61.52
-     - 61.87
+     - 62.00
+     - 62.01
+     - 62.18
+     - 61.51
      - binding
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``stability``, phase margin (°)
      - ≥ 60
@@ -326,16 +344,16 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``hd2_diff`` (dBc)
      - ≤ −65
-     - −105.83
+     - −110.45
      -
      -
      -
      - stretch
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``sfdr_20tone`` (dB)
      - ≥ 60
-     - 62.12
+     - 62.11
      -
      -
      -
@@ -344,16 +362,16 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      - CI
    * - ``hd2_se_transistors``, IOUTA alone (dBc)
      - none
-     - −56.15
+     - −56.24
      -
      -
      -
      - stretch
-     - extracted slice, fingers joined
+     - extracted slices and driver, fingers joined
      - CI
    * - ``hd2_se_model``, IOUTA alone (dBc)
      - none
-     - −54.47
+     - −54.18
      -
      -
      -
@@ -367,7 +385,7 @@ runs. Binding rows gate sign-off. Stretch rows are printed and gate nothing.
      -
      -
      - goal
-     - model against extracted slice
+     - model against extracted slices and driver
      - CI
    * - ``decoder_bench``, mismatches
      - 0
@@ -438,27 +456,27 @@ The same CI run prints the figures below, which no row judges.
    * - Full scale (mA)
      - 2.0048
      - 2.2007
-     - 2.2332
+     - 2.2331
      - 1.8306
-     - ``sine``, extracted slice, fingers joined
+     - ``sine``, extracted slices and driver, fingers joined
    * - Power (mW)
-     - 5.0364
-     - 4.4461
-     - 4.4734
-     - 5.7839
-     - ``sine``, extracted slice, fingers joined
+     - 4.2020
+     - 3.8235
+     - 3.8529
+     - 4.6365
+     - ``sine``, extracted slices and driver, fingers joined
    * - HD2, differential (dBc)
-     - −105.83
-     - −110.20
-     - −109.23
-     - −122.17
-     - ``sine``, extracted slice, fingers joined
+     - −110.45
+     - −112.10
+     - −117.31
+     - −109.09
+     - ``sine``, extracted slices and driver, fingers joined
    * - HD2, IOUTA alone (dBc)
-     - −56.15
-     - −56.60
-     - −56.53
-     - −55.65
-     - ``sine``, extracted slice, fingers joined
+     - −56.24
+     - −56.67
+     - −56.58
+     - −55.69
+     - ``sine``, extracted slices and driver, fingers joined
    * - SFDR of the ideal codes (dBc)
      - 71.04
      - 71.04
@@ -466,29 +484,29 @@ The same CI run prints the figures below, which no row judges.
      - 71.04
      - ``sine``
    * - Setup and hold at the masters (ns)
-     - 2.192, 2.748
-     - 2.344, 2.565
-     - 2.336, 2.573
-     - 2.116, 2.841
-     - ``sine``, extracted slice, fingers joined
+     - 2.164, 2.821
+     - 2.295, 2.680
+     - 2.286, 2.686
+     - 2.095, 2.894
+     - ``sine``, extracted slices and driver, fingers joined
    * - Smallest source or cascode V_DS less V_DSAT (mV)
      - 83.6
      - 56.1
      - 61.8
      - 93.1
-     - ``sine``, extracted slice, fingers joined
+     - ``sine``, extracted slices and driver, fingers joined
    * - Common-node rise during a crossing (mV)
      - 33.0
      - 32.6
      - 30.7
      - 33.3
-     - ``skew``, extracted slice, fingers joined
+     - ``skew``, extracted slices and driver, fingers joined
    * - Falling clock edge to switch-gate crossing (ps)
-     - 832.2
-     - 1328.0
-     - 1324.0
-     - 566.3
-     - ``skew``, extracted slice, fingers joined
+     - 755.0
+     - 1209.7
+     - 1205.5
+     - 512.0
+     - ``skew``, extracted slices and driver, fingers joined
    * - Reference loop crossover (MHz), gain margin (dB)
      - 6.631, 13.88
      - 3.734, 18.02
@@ -509,13 +527,13 @@ Main curves
 
 The output spectrum of the 128-sample full-scale sine at tt, differential and
 IOUTA alone, against the spectrum of the ideal codes. The differential SFDR
-of 71.26 dBc is close to the 71.04 dBc of the ideal codes, which quantization
-sets (CI run, extracted slice).
+of 70.88 dBc is close to the 71.04 dBc of the ideal codes, which quantization
+sets (CI run, extracted slices and driver).
 
 .. image:: plots/corners.png
 
 Differential SFDR and switch-gate skew at the four sign-off corners, against
-their limits (CI run, extracted slice).
+their limits (CI run, extracted slices and driver).
 
 .. image:: plots/linearity_ss_hot.png
 
@@ -537,9 +555,22 @@ start-up peak given above (CI run, schematic).
 .. image:: plots/kd_msb_slice_layout.png
 
 The MSB slice as drawn by ``layout/kd_msb_slice.py`` (``make layout``),
-476.0 by 68.6 µm, with seven latch and switch cells side by side. In the CI
-run of commit ``f2c9f41`` its own configuration passed DRC, LVS and
-extraction and ended in SIGNOFF PASS (``doc/layout.rst``).
+476.0 by 68.6 µm, with seven latch and switch cells side by side.
+
+.. image:: plots/kd_low_slice_layout.png
+
+.. image:: plots/kd_low_slice_binary.png
+
+The low slice as drawn by ``layout/kd_low_slice.py``, 810.0 by 68.6 µm, with
+the three binary cells first and the fifteen middle cells after them, and the
+binary cells enlarged.
+
+.. image:: plots/kd_clkdrv_layout.png
+
+The clock driver as drawn by ``layout/kd_clkdrv.py``, with its TopMetal1
+runs down to the slices' spines. In the CI run of commit ``f3c692a`` each of
+the three blocks' own configurations passed DRC, LVS and extraction and ended
+in SIGNOFF PASS (``doc/layout.rst``).
 
 Changes from the published latch and driver
 -------------------------------------------
@@ -666,10 +697,10 @@ The transmission gates' 200-sample rows come from the CI run of commit
      - 0 (CI)
    * - Smallest rising-node margin over 200 samples at ss_cold (mV)
      - 207.5 (sample 121)
-     - 320.2 (CI, sample 22)
+     - 318.1 (CI, sample 22)
    * - Smallest rising-node margin over 200 samples at ss_hot (mV)
      - 262.0 (sample 121)
-     - 337.3 (CI, sample 22)
+     - 337.4 (CI, sample 22)
    * - Rising-node margin at sf_cold, nominal (mV)
      - 305.2
      - 364.9
@@ -765,8 +796,8 @@ switches add output capacitance that grows with code and with output voltage
 (1.05 pF at code 0 and 0 V to 1.81 pF at code 1023 and 0.25 V, at the tone;
 the switches twice as wide of the redesign doubled it from the 0.53 pF at
 code 0 of the CI run of commit ``208bc49``, model bench), so each transition
-moves a charge that follows x(1−x). The model reads it 1.68 dB stronger than
-the transistors at tt (CI run of commit ``f2c9f41``; the model bench runs at
+moves a charge that follows x(1−x). The model reads it 2.06 dB stronger than
+the transistors at tt (CI run of commit ``f3c692a``; the model bench runs at
 tt only in CI).
 
 Decoder and its flow
@@ -800,22 +831,21 @@ Every row of the specification is met. The items of ``signoff/pending`` are
 figures of the plan and parts not built yet, each with its note and its
 recorded attempts.
 
-- ``segment_timing``: the plan judges it with every switch cell drawn. On
-  the present netlist (the slice extracted, the middle and binary cells as
-  schematics) every segment steps within 10 ps of the MSB cells at the four
-  corners, 9.9 ps at the worst (middle cell, ss_cold; ``steps`` bench, commit
-  ``b988513``), with the slice's clock branch delayed and the feedthrough
-  trims set for the schematic latches. Both are set again when the middle
-  and binary cells are drawn (``doc/failures/segment_timing.rst``).
+- ``segment_timing``: on the drawn array the middle and 4 LSB cells step
+  within 7.7 ps of the MSB cells at the four corners, but the 1 LSB cell
+  reads up to 15.8 ps late at ss_cold and 15.7 ps early at ff_cold
+  (``steps`` bench, commit ``f3c692a``). No width of its trim meets all four
+  corners (``doc/failures/segment_timing.rst``).
 - ``saturation_margins``: met in the nominal sample at both slow corners, but
   8 of the 100 mismatch samples at ss_hot keep less than 50 mV at a cascode
   (45.0 mV at the least, ``doc/failures/headroom_vdsat_margin.rst``).
-- ``nominal_skew_3ps``: 3.42 ps at ss_cold against the plan's 3 ps, with
+- ``nominal_skew_3ps``: 3.26 ps at ss_cold against the plan's 3 ps, with
   every other corner and crossing within it
   (``doc/failures/lds_buffer_balance.rst``).
-- ``bench_cpu_time``: a sine corner takes 23 to 25 minutes of one core with
-  the slice's fingers joined, and CI 31.4 minutes on 8 cores against its
-  30-minute aim (CI run of commit ``f2c9f41``, ``doc/failures/sine_cpu_time.rst``).
+- ``bench_cpu_time``: a sine corner takes 26.0 to 28.2 minutes of one core on
+  the drawn array with every block's fingers joined, and CI 43.4 minutes on 8
+  cores, about 233 CPU-minutes against the 220 aim (CI run of commit
+  ``f3c692a``, ``doc/failures/sine_cpu_time.rst``).
 - ``skew_mismatch``: over mismatch samples on Magic's netlist of the slice the
   worst skew of the seven cells is within 5 ps in 52 of 100 samples at tt,
   in none of 30 at ss_cold and in all 30 at ff_cold, so you should expect
@@ -825,9 +855,10 @@ recorded attempts.
 - ``distortion_records``: the distortion of parts and across the band is not
   recorded yet.
 
-The following were not run. Only the MSB slice is drawn, so the middle and
-binary cells, the array, the bias and the clock driver are simulated as
-schematics with estimated wiring, and the slice's extraction has no wire
-resistance. The slice's checks ran no antenna rules and no density rules. The
+The following were not run. The array, the reference amplifier and the
+cascode bias are simulated as schematics with no wiring, and the extraction
+of the drawn blocks has no wire resistance. The drawn blocks' checks ran no
+antenna rules and no density rules. The clock driver's own row drives
+schematic slices, without their spines. The
 ``sine`` and ``skew`` rows were run without mismatch. The configuration has no
 bench for supply rejection.

@@ -316,11 +316,10 @@ and the work on them found F7 to F9.
        retrimmed feedthrough. Closed on the drawn array: the low slice and the
        clock driver are drawn, the low latches take ``kd_lds_light``, the
        three clock branches rise together, and the trims are set on the
-       extracted blocks. The middle and 4 LSB cells step within 7.8 ps of the
-       MSB cells at the four corners. The 1 LSB cell reads up to 33 ps early
-       at ff_cold, with its trim at the kit's narrowest device
-       (``signoff/pending``).
-     - The ``steps`` bench at four corners on commit ``3604f3d``
+       extracted blocks. The middle and 4 LSB cells step within 7.7 ps of the
+       MSB cells at the four corners. The 1 LSB cell reads up to 15.8 ps
+       late at ss_cold (``signoff/pending``).
+     - The ``steps`` bench at four corners on commit ``f3c692a``
        (``doc/failures/segment_timing.rst``, section "Drawn array") and the
        ``sine`` rows of the CI run.
 

@@ -388,7 +388,8 @@ Checks
 
 ``signoff run signoff/kd_low_slice.toml`` on commit ``0d5737e`` finds no DRC
 violation, and LVS matches 924 devices and 45 ports. Magic's netlist has 1,840
-transistors, one for each finger, and 2,375 capacitors with 2,363 fF of wiring.
+transistors, one for each finger, and 2,375 capacitors with 2,363 fF of wiring
+(2,359 fF in the CI run of commit ``f3c692a``, after the trims were set).
 For middle cell 14 the two paths carry the same wiring within 0.01 fF:
 
 .. list-table::
@@ -423,10 +424,10 @@ The clock spines carry 111.0 fF (``ckm``), 92.1 fF (``ckmb``), 22.2 fF
 (``ckl``) and 18.5 fF (``cklb``), and each output rail 188.5 fF.
 
 The skew row of the low slice's configuration (``benches/skew_low.sp``, every
-cell toggling, at most 5 ps) reads 2.12 ps at tt, 2.46 ps at ss_hot, 2.71 ps
-at ss_cold and 1.87 ps at ff_cold on the extracted slice (``signoff sim
-signoff/kd_low_slice.toml skew`` on the tree of commit ``0d5737e``). The
-middle cells read about 2 ps, the binary cells up to 2.71 ps. How the slice
+cell toggling, at most 5 ps) reads 1.94 ps at tt, 2.28 ps at ss_hot, 2.30 ps
+at ss_cold and 1.82 ps at ff_cold on the extracted slice (CI run of commit
+``f3c692a``). On commit ``0d5737e``, with the schematic clock driver's older
+branch sizes, it read 2.12, 2.46, 2.71 and 1.87 ps. How the slice
 came to these figures is in ``doc/failures/low_slice_skew.rst``.
 
 Planted layout fault
@@ -440,7 +441,8 @@ extracted netlist of a patched copy of commit ``0d5737e``, the wiring of
 three corners. Arms of 12 um, starting at ``b1``'s vertical, read 4.37, 6.15,
 6.14 and 3.42 ps. The ``faults`` check of ``signoff run
 signoff/kd_low_slice.toml`` plants the patch, runs ``make layout`` in the copy
-and expects the skew row to fail.
+and expects the skew row to fail. In the CI run of commit ``f3c692a`` it was
+caught with 4.23 to 8.22 ps, over the limit at three corners.
 
 Clock driver
 ------------

@@ -684,6 +684,11 @@ early at tt with ``kd_lds``, and 119 ps early with ``kd_lds_light``
      - mid −2.5 / +1.2, 4 LSB −7.8 / −0.9, 1 LSB −20.4 / −12.7
      - mid −5.0 / −1.7, 4 LSB +1.7 / +6.3, 1 LSB −2.8 / +1.9
      - mid +3.9 / +7.5, 4 LSB −7.2 / +0.9, 1 LSB −33.1 / −23.5
+   * - Q: as P, and the 1 LSB trim drawn lower with its own gate to the
+       strap, 0.25 um (commit ``f3c692a``)
+     - mid −2.4 / +1.2, 4 LSB −7.7 / −0.8, 1 LSB −5.2 / +2.4
+     - mid −5.0 / −1.7, 4 LSB +1.7 / +6.3, 1 LSB +10.1 / +14.8
+     - mid +3.9 / +7.6, 4 LSB −7.1 / +0.9, 1 LSB −15.7 / −6.1
 
 Attempt I delayed the low branches by about 100 ps with weak first stages.
 That delay grows 1.6 times at the slow corners and shrinks at ff_cold, while
@@ -696,13 +701,23 @@ trim at the kit's narrowest device the middle lag is a near constant 42 to
 47 ps, and the shift that a trim gives scales with the corner as that lag
 does (−45, −35 and −55 ps per um at tt, ss_hot and ff_cold).
 
-Attempt P, the product, lets the three branches rise together (within 4.5 ps
-at the spines) and sets each trim from K and I. The middle and 4 LSB cells
-step within 7.8 ps at the four corners (ss_cold: mid −6.5 / −3.0, 4 LSB
-−2.6 / +2.1, 1 LSB −4.6 / +3.5, on commit ``3604f3d``). The 1 LSB cell does
-not meet the 10 ps aim at tt and ff_cold. Its trim is already the kit's
-narrowest device, and the cell without a trim steps 135 to 164 ps late at the
-three corners, because the narrowest device's fixed junction and overlap
-charge make most of the shift. With a 0.54 um trim it read 111 ps early at tt.
-The 1 LSB cell carries 1/1023 of full scale, so its 33 ps lag at ff_cold
-weighs less in the output than 1 ps of the MSB cells.
+Attempt P lets the three branches rise together (within 4.5 ps at the
+spines) and sets each trim from K and I. The middle and 4 LSB cells step
+within 7.8 ps at the four corners. The 1 LSB cell's trim of 0.15 um, the
+kit's narrowest device, read up to 33 ps early, and the cell without a trim
+steps 135 to 164 ps late, so the trim's fixed junction and overlap charge make
+most of its shift. In Q, the product, the 1 LSB trim stands lower so that its
+strip vias clear the gate strap, and its gate rises as drawn to a poly pad
+under the strap instead of a wide poly bar. That drawing moves the same
+0.15 um trim from 16 ps early to 39 ps late at tt. Widths of 0.24, 0.30 and
+0.36 um then read −1.2 / +6.4, −25.4 / −17.7 and −50.3 / −42.5 ps at tt,
+about 420 ps a um, and 0.25 um was taken. At ss_cold the cells read
+mid −6.5 / −2.9, 4 LSB −2.5 / +2.1 and 1 LSB +7.9 / +15.8 ps (commit
+``f3c692a``).
+
+The 1 LSB cell still misses the 10 ps aim, by up to 5.8 ps at the slow corners
+and ff_cold. Its trim's shift grows with the supply, as the middle cell's
+does, but its own lag moves 14 ps later at the slow corners and 9 ps earlier
+at ff_cold against tt, so no width meets all four corners. The cell carries
+1/1023 of full scale, so its 16 ps weighs less in the output than 1 ps of the
+MSB cells.

@@ -30,36 +30,49 @@ fed from the source gate line sets the cascode gates.
 
 ## Results
 
-The MSB slice is drawn (`layout/kd_msb_slice.py`), 476.0 by 68.6 µm, clean in
-the kit's DRC and matched in LVS (343 devices). Magic extracts every finger as
-a device of its own (1,414 transistors and 1,164 capacitors, 2,188 fF of
-wiring, capacitance only). The slice's own configuration simulates that
-netlist. The whole DAC simulates it with the fingers of each device joined
-again (`layout/merge_fingers.py`, 336 transistors, every capacitor and net
-kept), because the split fingers doubled the sine's CPU time. Every other
-block is simulated as its schematic. The figures below come from the CI run of
-commit `f2c9f41` (`.ci/run` in a fresh clone), read from its sign-off report.
-The datasheet, `doc/datasheet.rst`, has every row with its run and the main
-curves.
+The whole switch array and its clock driver are drawn, each by a klayout.db
+script in `layout/`, clean in the kit's DRC and matched in LVS. The array, the
+reference amplifier and the cascode bias are simulated as schematics.
+
+| Block | Drawn | Size (µm) | LVS devices | Magic's transistors | Capacitors |
+|---|---|---|---|---|---|
+| `kd_msb_slice`, seven MSB cells | yes | 476.0 × 68.6 | 343 | 1,414 | 1,164 |
+| `kd_low_slice`, fifteen middle and three binary cells | yes | 810.0 × 68.6 | 924 | 1,840 | 2,375 |
+| `kd_clkdrv`, receiver, non-overlap and three branches | yes | 46.7 × 23.4, landings over 222 | 46 | 82 | 156 |
+| `kd_array`, `kd_refamp`, `kd_casbias` | no, schematics |  |  |  |  |
+
+The two slices abut in one row, and the clock driver sits above the binary
+cells and lands its branches on the slices' spines (`doc/layout.rst`). Each
+drawn block's own configuration simulates Magic's netlist, where every finger
+is a device. The whole DAC simulates the same netlists with the fingers of
+each device joined again (`layout/merge_fingers.py`, every capacitor and net
+kept), because the split fingers doubled the sine's CPU time, and because the
+kit's model gives a lone finger more gate-to-drain charge than a finger of a
+multi-finger device, which would set the segments' timing apart. The figures
+below come from the CI run of commit `f3c692a` (`.ci/run` in a fresh clone),
+read from its sign-off report. The datasheet, `doc/datasheet.rst`, has every
+row with its run and the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| SFDR (dBc) | ≥ 55 | 71.49 | 70.95 | 69.82 | 71.74 | extracted slice, fingers joined |
-| SNDR (dB) | ≥ 50 | 62.16 | 61.95 | 61.52 | 61.87 | extracted slice, fingers joined |
-| HD2, differential (dBc), stretch | ≤ −65 | −105.83 |  |  |  | extracted slice, fingers joined |
-| HD2, single-ended (dBc), no limit |  | −56.15 |  |  |  | extracted slice, fingers joined |
-| Switch-gate skew (ps), whole DAC | ≤ 5 | 0.69 | 1.31 | 0.51 | 0.52 | extracted slice, fingers joined |
-| Switch-gate skew (ps), slice configuration | ≤ 5 | 2.07 | 1.53 | 3.42 | 0.25 | extracted slice, Magic's netlist |
+| SFDR (dBc) | ≥ 55 | 70.88 | 71.70 | 71.79 | 70.25 | extracted slices and driver, fingers joined |
+| SNDR (dB) | ≥ 50 | 62.00 | 62.01 | 62.18 | 61.51 | extracted slices and driver, fingers joined |
+| HD2, differential (dBc), stretch | ≤ −65 | −110.45 |  |  |  | extracted slices and driver, fingers joined |
+| HD2, single-ended (dBc), no limit |  | −56.24 |  |  |  | extracted slices and driver, fingers joined |
+| Switch-gate skew (ps), whole DAC | ≤ 5 | 0.71 | 1.35 | 0.48 | 0.60 | extracted slices and driver, fingers joined |
+| Switch-gate skew (ps), MSB slice configuration | ≤ 5 | 2.13 | 1.40 | 3.26 | 0.17 | extracted slice, Magic's netlist |
+| Switch-gate skew (ps), low slice configuration, project row | ≤ 5 | 1.94 | 2.28 | 2.30 | 1.82 | extracted slice, Magic's netlist |
+| Branch skew (ps), clock driver configuration, project row | ≤ 5 | 3.56 | 4.56 | 3.68 | 3.03 | extracted driver, Magic's netlist |
 | Failed latch writes, 200 samples | 0 |  | 0 | 0 |  | schematic |
 | DNL ≤ 0.5 LSB, share of 100 samples | ≥ 0.95 |  | 1.00 |  |  | schematic |
 | INL ≤ 1 LSB, share of 100 samples | ≥ 0.95 |  | 1.00 |  |  | schematic |
 | Phase margin of the reference loop (°) | ≥ 60 | 76.84 | 77.26 | 77.85 | 75.48 | schematic |
 | Start-up settling (µs) | ≤ 5 | 3.095 | 2.793 | 3.121 | 3.340 | schematic |
-| Full scale (mA) | 1.96 to 2.04 at tt | 2.0048 |  |  |  | extracted slice, fingers joined |
-| Power (mW) | ≤ 7 at tt | 5.0364 |  |  |  | extracted slice, fingers joined |
-| HD2 single-ended, model (dBc), no limit |  | −54.47 |  |  |  | model |
-| Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 1.68 |  |  |  | model, extracted slice |
-| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.12 |  |  |  | model |
+| Full scale (mA) | 1.96 to 2.04 at tt | 2.0048 |  |  |  | extracted slices and driver, fingers joined |
+| Power (mW) | ≤ 7 at tt | 4.2020 |  |  |  | extracted slices and driver, fingers joined |
+| HD2 single-ended, model (dBc), no limit |  | −54.18 |  |  |  | model |
+| Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 2.06 |  |  |  | model, extracted slices and driver |
+| SFDR of 20 tones (dB), stretch | ≥ 60 | 62.11 |  |  |  | model |
 | Decoder bench mismatches | 0 | 0 |  |  |  | Icarus |
 | Unknown decoder outputs after reset | 0 | 0 |  |  |  | Icarus |
 | Decoder setup slack (ns), slow and fast corners, 5 % derate | ≥ 0 | 0.6392 |  |  |  | stock OpenROAD flow |
@@ -73,8 +86,8 @@ glitches (`doc/failures/sine_extracted_slice.rst`).
 Each buffer in the latch cell has five stages and is driven from the opposite
 latch node, so both switch gates see three PMOS-driven and three NMOS-driven
 edges (`doc/failures/lds_buffer_balance.rst`). On Magic's netlist of the slice
-the nominal skew is 2.07, 1.53, 3.42 and 0.25 ps at tt, ss_hot, ss_cold and
-ff_cold (CI run of `f2c9f41`), and at most 2.62 ps at the seven crossings (`doc/crossings.rst`). The
+the nominal skew is 2.13, 1.40, 3.26 and 0.17 ps at tt, ss_hot, ss_cold and
+ff_cold (CI run of `f3c692a`), and at most 2.62 ps at the seven crossings (`doc/crossings.rst`). The
 kit draws one length and width error a device, whatever its size, and those
 errors set most of the skew of a part. Buffer stages 1 to 4 are therefore
 drawn as four narrow fingers, which the extraction makes separate devices.
@@ -108,24 +121,28 @@ bias and array, which is an estimate for a clocked circuit. It takes every
 parameter from block simulations at the corner it runs. The single-ended HD2
 is wholly common-mode: the on switches add output capacitance that grows with
 code and output voltage, so each transition moves a charge that follows
-x(1−x). The model reads that HD2 1.68 dB stronger than the transistors at
-tt (−54.47 against −56.15 dBc). The switches twice as wide of the redesign
+x(1−x). The model reads that HD2 2.06 dB stronger than the transistors at
+tt (−54.18 against −56.24 dBc, CI run of `f3c692a`). The switches twice as wide of the redesign
 doubled that output capacitance, from 0.53 pF at code 0 in the model bench
 of the CI run of `208bc49` to 1.05 pF in that of `f2c9f41`, so the
 single-ended HD2 rose from −62.6 dBc (transistors, CI run of `208bc49`); it
 cancels in the difference.
 
-That CI run of `f2c9f41` took 31.4 minutes on 8 cores, both configurations
-ended in SIGNOFF PASS, and all four planted faults were caught. Each sine
-corner took 23 to 25 minutes of one core with the slice's fingers joined
-(over 55 minutes with Magic's split fingers, CI run of `144acfe`). The middle and binary cells
-step within 10 ps of the MSB cells at all four corners on this netlist
-(`steps` bench, `doc/failures/segment_timing.rst`); the first build of the
-redesign missed SNDR because they did not (`doc/failures/slice_redesign_sndr.rst`).
+The CI run of `f3c692a` took 43.4 minutes on 8 cores, about 233 CPU-minutes
+read from its run folders. Every row of all four configurations was met, and
+each drawn block's configuration ended in SIGNOFF PASS. Its extra-inverter
+fault could not be built, because the low slice drew the fault's latch
+without its schematic, and is fixed in `7587cff`, where the fault patch
+covers both latch cells. Each sine corner took 26.0 to 28.2 minutes of one
+core beside the rest of CI, on the drawn array with every block's fingers
+joined, against the bench's 100-minute limit. The light final stage of the
+low latches cut the power at tt from 5.04 to 4.20 mW. The middle and 4 LSB
+cells step within 7.7 ps of the MSB cells at the four corners, and the 1 LSB
+cell within 15.8 ps (`steps` bench, `doc/failures/segment_timing.rst`).
 What stays open in `signoff/pending` are figures of the plan, not rows of the
-specification: segment timing on drawn cells, saturation margins over
-mismatch, the nominal 3 ps at ss_cold, 5 mW at tt, CPU time, skew under
-mismatch and the distortion records, each with its note in `doc/failures/`.
+specification: the 1 LSB cell's segment timing, saturation margins over
+mismatch, the nominal 3 ps at ss_cold, CPU time, skew under mismatch and the
+distortion records, each with its note in `doc/failures/`.
 
 ## Running it
 
