@@ -197,15 +197,6 @@ HALF_COLUMNS = [
 ]
 SWITCH_X = 0.4
 
-
-def on_grid(value):
-    """Nearest point of the 5 nm drawing grid."""
-    return round(value * 200) / 200
-
-
-def reservoir_y(width):
-    """Bottom of a reservoir, low enough that its plate covers the vdda rail."""
-    return max(RESERVOIR_Y, VDDA_Y + 0.9 - width)
 TIES = [6.0 * k + 2.6 for k in range(-3, 3)]
 
 # Master band, left to right: (name, pmos, nmos, gap after). The slave clock inverters
@@ -219,6 +210,21 @@ MASTER_COLUMNS = [
     ("m1", "m1_p", "m1_n", 0.3),
     ("m2", "m2_p", "m2_n", 0.3),
 ]
+
+
+def on_grid(value):
+    """Nearest point of the 5 nm drawing grid."""
+    return round(value * 200) / 200
+
+
+def reservoir_y(width):
+    """Bottom of a reservoir, low enough that its plate covers the vdda rail."""
+    return max(RESERVOIR_Y, VDDA_Y + 0.9 - width)
+
+
+def small_reservoir(width):
+    """A reservoir too narrow to reach the common node beside its own plate."""
+    return width <= 18.0
 
 
 class Sheet:
@@ -457,7 +463,7 @@ def draw_half(sheet, switch_cell):
     sheet.centred("topvia1", island, common_y, 0.42, 0.42)
     # A small reservoir sits below the common node, so the cell joins the two halves'
     # Metal5 islands to it with one sheet of TopMetal1 instead
-    if width > 18.0:
+    if not small_reservoir(width):
         sheet.rect("tm1", width / 2 - 1.5, common_y - 0.82, island + 0.82, common_y + 0.82)
 
     return {"gate": gate, "clock": points["p"]["pad"], "node": points["l"]["out"],
@@ -681,10 +687,10 @@ def draw_latch_cell(layout, name, switch_cell, spine):
 
     # Bottom plate to vdda. A small plate takes one stack a side, between the common
     # node's Metal4 on the axis and the drain taps.
-    plate_taps = (-8.5, -5.0, 5.0, 8.5) if width > 18.0 else (-0.75, 0.75)
+    plate_taps = (-0.75, 0.75) if small_reservoir(width) else (-8.5, -5.0, 5.0, 8.5)
     for x in plate_taps:
         sheet.stack(x, VDDA_Y, 1, 5)
-    if width <= 18.0:
+    if small_reservoir(width):
         reach = width / 2 + 1.4 + 0.82
         sheet.rect("tm1", -reach, reservoir_y(width) + width - 1.64, reach, half["common_y"] + 0.82)
 
