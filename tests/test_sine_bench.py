@@ -76,6 +76,48 @@ def test_window_mean_of_a_known_waveform():
     assert post.window_mean(t, x) == pytest.approx(2e-3 + 0.0, abs=2e-5)
 
 
+def _sine_run(delay, spur_dbc, points_per_sample=40):
+    """Output currents of an ideal DAC playing the record codes, with a bin-33 spur on IOUTA.
+
+    IOUTB carries the code, so the differential output is inverted.
+    """
+    codes = sine.record_codes()
+    fraction = np.linspace(0.0, 1.0, points_per_sample)
+    t = (sine.FIRST_OUTPUT + delay + (np.arange(codes.size)[:, None] + fraction) * sine.PERIOD).ravel()
+    step = 2e-3 / 1023
+    ib = np.repeat(step * codes, points_per_sample).astype(float)
+    ia = 2e-3 - ib
+
+    # Scale the spur to the differential fundamental, whose codes swing twice one output
+    held_t, held_x = post.hold(post.ideal_codes(sine.SAMPLES, sine.CYCLES, sine.BITS), sine.PERIOD)
+    ideal = post.coherent(held_t, held_x, 0.0, sine.PERIOD)
+    fundamental = 2 * 2 * step * abs(ideal["amplitude"][sine.CYCLES])
+    record = sine.WINDOW_STOP - sine.WINDOW_START
+    angle = 2 * np.pi * 33 * (t - sine.WINDOW_START) / record + 0.6
+    ia += fundamental * 10 ** (spur_dbc / 20) * np.sin(angle)
+    return {"time": t, "ia": ia, "ib": ib}
+
+
+def test_spectrum_figures_separate_the_own_spur():
+    print("ideal DAC 0.23 ns late, bin 33 at -80 dBc on IOUTA")
+    data = _sine_run(0.23e-9, -80.0)
+    differential, single, ideal = post.spectrum_figures(data)
+    print(f"sfdr {differential['sfdr_dbc']:.2f} dBc, ideal {ideal['sfdr_dbc']:.2f} dBc, "
+          f"hd3 {differential['hd3_dbc']:.2f} dBc, ideal {ideal['hd3_dbc']:.2f} dBc, "
+          f"own spur {differential['own_spur_dbc']:.2f} dBc at bin {differential['own_spur_bin']}")
+    assert differential["own_spur_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert differential["own_spur_bin"] == 33
+    assert differential["hd3_dbc"] == pytest.approx(ideal["hd3_dbc"], abs=0.01)
+    assert ideal["hd3_dbc"] == pytest.approx(10 * np.log10(ideal["spectrum"][21] / ideal["spectrum"][7]))
+
+    # Check the figures printed before are those of the plain spectra
+    direct = post.coherent(data["time"], data["ia"] - data["ib"], sine.WINDOW_START, sine.PERIOD,
+                           samples=sine.SAMPLES, cycles=sine.CYCLES)
+    assert differential["sfdr_dbc"] == direct["sfdr_dbc"]
+    assert differential["hd2_dbc"] == direct["hd2_dbc"]
+    assert ideal["sfdr_dbc"] == pytest.approx(71.04, abs=0.01)
+
+
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="missing"):
@@ -99,6 +141,34 @@ def _margins(dip_sample):
     settled = (t > edge) & (t < edge + sine.PERIOD)
     margins["mid_cascode_vds"][settled] = 0.25
     return margins
+
+
+def test_main_prints_the_spectrum_figures(tmp_path, monkeypatch, capsys):
+    data = _sine_run(0.23e-9, -80.0)
+    for name in ("idda", "iddd"):
+        data[name] = np.full_like(data["time"], -1e-3)
+    for name in ("vdda", "vddd"):
+        data[name] = np.full_like(data["time"], 1.2)
+    files = {post.OUTPUT_FILE: data, post.TIMING_FILE: _timing([16e-9]), post.MARGIN_FILE: _margins(3)}
+    monkeypatch.setattr(post, "read_wrdata", lambda path, names: files[path.split("/")[-1]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main()
+
+    # Read back every name = number line
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            printed[name] = float(value)
+    print(sorted(printed))
+    for name in ("sfdr_dbc", "sndr_db", "hd2_dbc", "hd2_se_dbc", "sfdr_se_dbc", "sfdr_ideal_dbc",
+                 "hd3_dbc", "hd3_ideal_dbc", "own_spur_dbc", "own_spur_bin"):
+        assert name in printed
+    assert printed["own_spur_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert printed["own_spur_bin"] == 33
+    assert printed["sfdr_ideal_dbc"] == pytest.approx(71.04, abs=0.01)
+    assert printed["hd3_ideal_dbc"] == pytest.approx(-87.43, abs=0.01)
+    assert printed["power_mw"] == pytest.approx(2.4, abs=1e-3)
 
 
 @pytest.mark.parametrize("dip_sample", [3, 100])

@@ -3,18 +3,18 @@
 import numpy as np
 import pytest
 
-from kedrin.measure.spectrum import coherent, hold, ideal_codes
+from kedrin.measure.spectrum import coherent, harmonic_bin, hold, ideal_codes, own_spur
 
 PERIOD = 5e-9
 SAMPLES = 128
 RECORD = PERIOD * SAMPLES
 
 
-def tone(spurs, t0=0.0, offset=0.0, points_per_sample=200, extra=0.0):
-    """Bin-7 tone of amplitude 1 with spurs {bin: dBc}, on a fine grid."""
+def tone(spurs, t0=0.0, offset=0.0, points_per_sample=200, extra=0.0, cycles=7):
+    """Tone of amplitude 1 at bin `cycles` with spurs {bin: dBc}, on a fine grid."""
     t = np.linspace(t0 - extra, t0 + RECORD + extra,
                     int(SAMPLES * points_per_sample * (1 + 2 * extra / RECORD)) + 1)
-    x = offset + np.sin(2 * np.pi * 7 * (t - t0) / RECORD + 0.4)
+    x = offset + np.sin(2 * np.pi * cycles * (t - t0) / RECORD + 0.4)
     for number, (spur_bin, dbc) in enumerate(spurs.items()):
         phase = 1.1 + 0.7 * number
         x += 10 ** (dbc / 20) * np.sin(2 * np.pi * spur_bin * (t - t0) / RECORD + phase)
@@ -43,6 +43,38 @@ def test_spur_larger_than_hd2():
     result = coherent(t, x, 0.0, PERIOD)
     assert result["hd2_dbc"] == pytest.approx(-70.0, abs=0.01)
     assert result["sfdr_dbc"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("hd2, hd3", [(-70.0, -60.0), (-60.0, -70.0)])
+def test_hd3_known_level_in_either_order(hd2, hd3):
+    print(f"HD2 at {hd2} dBc, HD3 at bin 21 at {hd3} dBc")
+    t, x = tone({14: hd2, 21: hd3})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["hd2_dbc"] == pytest.approx(hd2, abs=0.01)
+    assert result["hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+
+
+def test_hd3_folds_about_half():
+    # HD3 of 31 cycles is bin 93, read at 128 - 93 = 35; bin 29 is 93 - 64, a wrong fold
+    print("31 cycles, bin 35 at -66 dBc, bin 29 at -60 dBc")
+    t, x = tone({35: -66.0, 29: -60.0, 62: -75.0}, cycles=31)
+    result = coherent(t, x, 0.0, PERIOD, cycles=31)
+    assert result["hd3_dbc"] == pytest.approx(-66.0, abs=0.01)
+    assert result["hd2_dbc"] == pytest.approx(-75.0, abs=0.01)
+    assert result["sfdr_dbc"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cycles, order, expected", [
+    (7, 2, 14), (7, 3, 21), (31, 2, 62), (31, 3, 35), (43, 3, 1), (21, 3, 63), (32, 2, 64),
+])
+def test_harmonic_bin_folds(cycles, order, expected):
+    assert harmonic_bin(cycles, order, 64) == expected
+
+
+@pytest.mark.parametrize("cycles, order, half", [(0, 3, 64), (7, 0, 64), (7, 3, 0), (7.5, 3, 64)])
+def test_harmonic_bin_rejects_bad_input(cycles, order, half):
+    with pytest.raises(ValueError):
+        harmonic_bin(cycles, order, half)
 
 
 def test_window_starts_at_t0_and_ignores_dc():
@@ -139,3 +171,102 @@ def test_bad_period_raises():
     t, x = tone({})
     with pytest.raises(ValueError, match="period"):
         coherent(t, x, 0.0, -PERIOD)
+
+
+SCALE = 1.7e-3
+POINTS_PER_SAMPLE = 40
+
+
+def ideal_record():
+    t, x = hold(ideal_codes(), PERIOD)
+    return coherent(t, x, 0.0, PERIOD)
+
+
+def delayed_record(scale, delay, spurs):
+    """The ideal codes held, scaled, delayed by `delay` and with spurs {bin: dBc}.
+
+    Three copies of the record are held on a grid of 40 points a sample, so
+    the window from RECORD to 2 RECORD sees one period of the delayed record.
+    """
+    codes = np.tile(ideal_codes(), 3)
+    fraction = np.linspace(0.0, 1.0, POINTS_PER_SAMPLE)
+    t = ((np.arange(codes.size)[:, None] + fraction) * PERIOD).ravel() + delay
+    x = np.repeat(scale * codes, POINTS_PER_SAMPLE).astype(float)
+
+    # Add each spur relative to the output's fundamental
+    fundamental = 2 * abs(scale) * abs(ideal_record()["amplitude"][7])
+    for number, (spur_bin, dbc) in enumerate(spurs.items()):
+        phase = 0.9 + 1.3 * number
+        angle = 2 * np.pi * spur_bin * (t - RECORD) / RECORD + phase
+        x += fundamental * 10 ** (dbc / 20) * np.sin(angle)
+    return coherent(t, x, RECORD, PERIOD)
+
+
+def level(result, spur_bin):
+    return 10 * np.log10(result["spectrum"][spur_bin] / result["spectrum"][7])
+
+
+def test_coherent_returns_the_coefficients():
+    t, x = tone({21: -60.0})
+    result = coherent(t, x, 0.0, PERIOD)
+    assert result["amplitude"].shape == (65,)
+    assert np.iscomplexobj(result["amplitude"])
+    assert abs(result["amplitude"][7]) == pytest.approx(0.5, rel=1e-4)
+    assert np.allclose(2 * np.abs(result["amplitude"][1:]) ** 2, result["spectrum"][1:])
+
+
+@pytest.mark.parametrize("scale", [SCALE, -SCALE])
+@pytest.mark.parametrize("delay", [0.37, 2.37])
+def test_own_spur_reads_the_added_spur(scale, delay):
+    print(f"ideal record times {scale} A a code, {delay} samples late, bin 33 at -80 dBc")
+    ideal = ideal_record()
+    output = delayed_record(scale, delay * PERIOD, {33: -80.0})
+    print(f"bin 33 of the ideal record {level(ideal, 33):.2f} dBc, "
+          f"of the output {level(output, 33):.2f} dBc")
+    assert abs(level(ideal, 33) + 80.0) > 2.0
+
+    spur = own_spur(output["amplitude"], ideal["amplitude"], 7)
+    print(f"own spur {spur['own_spur_dbc']:.3f} dBc at bin {spur['own_spur_bin']}")
+    assert spur["own_spur_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert spur["own_spur_bin"] == 33
+
+
+@pytest.mark.parametrize("spurs, expected", [
+    ({33: -80.0, 50: -90.0}, (33, -80.0)),
+    ({33: -90.0, 50: -80.0}, (50, -80.0)),
+])
+def test_own_spur_takes_the_larger_in_either_order(spurs, expected):
+    output = delayed_record(SCALE, 0.37 * PERIOD, spurs)
+    spur = own_spur(output["amplitude"], ideal_record()["amplitude"], 7)
+    assert spur["own_spur_bin"] == expected[0]
+    assert spur["own_spur_dbc"] == pytest.approx(expected[1], abs=0.1)
+
+
+@pytest.mark.parametrize("scale", [SCALE, -SCALE])
+def test_own_spur_of_a_delayed_ideal_record_is_empty(scale):
+    output = delayed_record(scale, 0.37 * PERIOD, {})
+    spur = own_spur(output["amplitude"], ideal_record()["amplitude"], 7)
+    print(f"residual of the delayed ideal record {spur['own_spur_dbc']:.1f} dBc")
+    assert spur["own_spur_dbc"] < -120.0
+
+
+def test_own_spur_rejects_garbled_input():
+    ideal = ideal_record()["amplitude"]
+    output = SCALE * ideal
+    with pytest.raises(ValueError, match="bins"):
+        own_spur(output[:-1], ideal, 7)
+    silent = output.copy()
+    silent[7] = 0.0
+    with pytest.raises(ValueError, match="no power"):
+        own_spur(silent, ideal, 7)
+    with pytest.raises(ValueError, match="no power"):
+        own_spur(output, silent / SCALE, 7)
+    for bad in (np.nan, np.inf):
+        garbled = output.copy()
+        garbled[20] = bad
+        with pytest.raises(ValueError, match="NaN"):
+            own_spur(garbled, ideal, 7)
+        with pytest.raises(ValueError, match="NaN"):
+            own_spur(output, garbled, 7)
+    with pytest.raises(ValueError, match="fundamental bin"):
+        own_spur(output, ideal, 64)

@@ -48,7 +48,7 @@ def fourier_bins(t, x, t0, length, bins):
 
 
 def coherent(t, x, t0, period, samples=128, cycles=7):
-    """SFDR, SNDR and HD2 of a coherent record, from the continuous waveform.
+    """SFDR, SNDR, harmonics and bin coefficients of a coherent record, from the continuous waveform.
 
     The bins are the exact Fourier coefficients of the piecewise-linear
     waveform over the record window, not of a resampled copy, so switching
@@ -75,11 +75,25 @@ def coherent(t, x, t0, period, samples=128, cycles=7):
     power = np.abs(amplitude) ** 2
     power[1:] *= 2.0
 
-    return tone_figures(power, cycles)
+    result = tone_figures(power, cycles)
+    result["amplitude"] = amplitude
+    return result
+
+
+def harmonic_bin(cycles, order, half):
+    """Bin 0 to half where harmonic `order` of a tone at bin `cycles` lands.
+
+    Bins above half fold back about half, so bin b reads at 2 half - b.
+    """
+    whole = all(int(value) == value for value in (cycles, order, half))
+    if not whole or cycles < 1 or order < 1 or half < 1:
+        raise ValueError(f"harmonic_bin: bad cycles {cycles!r}, order {order!r} or half {half!r}")
+    folded = (int(order) * int(cycles)) % (2 * int(half))
+    return folded if folded <= half else 2 * int(half) - folded
 
 
 def tone_figures(power, cycles):
-    """SFDR, SNDR and HD2 of one tone from single-sided bin powers 0 to half."""
+    """SFDR, SNDR, HD2 and HD3 of one tone from single-sided bin powers 0 to half."""
     power = np.asarray(power, dtype=float)
     half = power.size - 1
     if not 1 <= cycles < half / 2:
@@ -92,8 +106,52 @@ def tone_figures(power, cycles):
         "sfdr_dbc": _db(fundamental / np.max(others)),
         "sndr_db": _db(fundamental / np.sum(others)),
         "hd2_dbc": _db(power[2 * cycles] / fundamental),
+        "hd3_dbc": _db(power[harmonic_bin(cycles, 3, half)] / fundamental),
         "fundamental_bin": cycles,
         "spectrum": power,
+    }
+
+
+def own_spur(output, ideal, cycles):
+    """Largest spur of the output record that the ideal codes' record does not have.
+
+    Both inputs are Fourier coefficients of bins 0 to half. The ideal spectrum
+    is scaled to the output's fundamental and delayed by the phase between the
+    two fundamentals, then subtracted. The phase is taken as a delay within a
+    quarter of the fundamental's period, and a larger one as an inverted output
+    (the other differential polarity) with the rest as delay.
+    """
+    output = np.asarray(output, dtype=complex)
+    ideal = np.asarray(ideal, dtype=complex)
+    if output.ndim != 1 or ideal.ndim != 1 or output.size != ideal.size:
+        raise ValueError(f"own_spur: output has {output.size} bins but ideal has {ideal.size}")
+    half = output.size - 1
+    if int(cycles) != cycles or not 1 <= cycles < half:
+        raise ValueError(f"own_spur: fundamental bin {cycles!r} is not inside bins 1..{half - 1}")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(ideal))):
+        raise ValueError("own_spur: contains NaN or infinite values")
+    cycles = int(cycles)
+    if output[cycles] == 0 or ideal[cycles] == 0:
+        raise ValueError("own_spur: no power at the fundamental")
+
+    # Take an inverted output as a sign, not as half a period of delay
+    gain = output[cycles] / ideal[cycles]
+    sign = 1.0
+    if abs(np.angle(gain)) > np.pi / 2:
+        sign, gain = -1.0, -gain
+
+    # Subtract the scaled and delayed ideal record
+    bins = np.arange(half + 1)
+    delay = np.exp(1j * np.angle(gain) * bins / cycles)
+    residual = output - sign * np.abs(gain) * ideal * delay
+    power = np.abs(residual) ** 2
+
+    # Pick the largest residual outside DC and the fundamental
+    others = np.delete(bins[1:], cycles - 1)
+    worst = int(others[np.argmax(power[others])])
+    return {
+        "own_spur_dbc": _db(power[worst] / np.abs(output[cycles]) ** 2),
+        "own_spur_bin": worst,
     }
 
 

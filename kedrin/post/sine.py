@@ -7,7 +7,7 @@ import numpy as np
 from kedrin import sine
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
-from kedrin.measure.spectrum import coherent, fourier_bins, hold, ideal_codes
+from kedrin.measure.spectrum import coherent, fourier_bins, hold, ideal_codes, own_spur
 from kedrin.post.common import exit_on_error
 
 OUTPUT_FILE = "sine_out.dat"
@@ -28,7 +28,7 @@ def window_mean(t, x):
 
 
 def spectrum_figures(data):
-    """Differential and single-ended spectra of the output currents."""
+    """Differential and single-ended spectra of the output currents, and the ideal codes' spectrum."""
     t = data["time"]
     differential = coherent(t, data["ia"] - data["ib"], sine.WINDOW_START, sine.PERIOD,
                             samples=sine.SAMPLES, cycles=sine.CYCLES)
@@ -36,6 +36,9 @@ def spectrum_figures(data):
                       samples=sine.SAMPLES, cycles=sine.CYCLES)
     held_t, held_x = hold(ideal_codes(sine.SAMPLES, sine.CYCLES, sine.BITS), sine.PERIOD)
     ideal = coherent(held_t, held_x, 0.0, sine.PERIOD, samples=sine.SAMPLES, cycles=sine.CYCLES)
+
+    # Subtract the ideal record, whose fitted delay absorbs the window offset and the switches' delay
+    differential.update(own_spur(differential["amplitude"], ideal["amplitude"], sine.CYCLES))
     return differential, single, ideal
 
 
@@ -122,6 +125,10 @@ def main():
     print(f"hd2_se_dbc = {single['hd2_dbc']:.2f}")
     print(f"sfdr_se_dbc = {single['sfdr_dbc']:.2f}")
     print(f"sfdr_ideal_dbc = {ideal['sfdr_dbc']:.2f}")
+    print(f"hd3_dbc = {differential['hd3_dbc']:.2f}")
+    print(f"hd3_ideal_dbc = {ideal['hd3_dbc']:.2f}")
+    print(f"own_spur_dbc = {differential['own_spur_dbc']:.2f}")
+    print(f"own_spur_bin = {differential['own_spur_bin']}")
 
     # Full scale and power
     t = data["time"]
