@@ -1,6 +1,7 @@
 """Model of errors and noise: known answers and bad block simulations."""
 
 import json
+import os
 
 import numpy as np
 import pytest
@@ -8,7 +9,8 @@ import pytest
 from kedrin.measure.spectrum import coherent, hold, ideal_codes
 from kedrin.model import bench, blocks
 from kedrin.model.dac import (
-    TOP, Admittance, ModelError, Parameters, Transition, output_spectra, thermometer, tone_record)
+    LOAD, SEGMENTS, TOP, Admittance, ModelError, Parameters, Transition, output_spectra, thermometer,
+    tone_record)
 
 PERIOD = 5e-9
 FULL_SCALE = 2e-3
@@ -129,12 +131,14 @@ def block_record():
         "admittance": {"codes": shares, "volts": [0, 0.1, 0.2], "frequencies": [1, 1e7],
                        "real": np.zeros((2, 3, 3)).tolist(), "imag": np.full((2, 3, 3), 1e-9).tolist()},
         "noise": {"frequencies": [1e3, 1e8], "current_density": [1e-11, 1e-11]},
+        "transfer": {"msb": 150e-12, "mid": 140e-12, "lsb4": 240e-12, "lsb1": 160e-12},
     }
 
 
 def test_block_record_loads_and_takes_the_2_lsb_cell_between_its_neighbours():
     parameters = Parameters.from_dict(block_record())
     assert parameters.transitions["lsb2"].edge == pytest.approx(30e-12)
+    assert parameters.transfer["lsb2"] == pytest.approx(200e-12)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -146,6 +150,9 @@ def test_block_record_loads_and_takes_the_2_lsb_cell_between_its_neighbours():
     (lambda r: r["admittance"].update(real=[[0.0]]), "admittance"),
     (lambda r: r["admittance"].pop("volts"), "admittance"),
     (lambda r: r["noise"].update(current_density=[1e-11]), "noise"),
+    (lambda r: r.pop("transfer"), "no 'transfer'"),
+    (lambda r: r["transfer"].pop("mid"), "charge transfer missing for mid"),
+    (lambda r: r["transfer"].update(msb="fast"), "charge transfer"),
 ])
 def test_garbled_block_record_fails(change, message):
     record = block_record()
@@ -180,3 +187,81 @@ def test_block_outputs_missing_or_garbled(tmp_path):
         blocks.read_rows(str(path), 3)
     with pytest.raises(ValueError, match="missing"):
         blocks.transitions(str(tmp_path), {"a": 0.6e-12, "b": 0.6e-12})
+
+
+def step_times(parameters, codes, points=2000):
+    """Crossing time of the differential output's half-way level after each code change."""
+    spectra = output_spectra(codes, PERIOD, parameters, points, noise=False)
+    size = len(codes) * points
+    difference = np.fft.irfft((spectra["a"] - spectra["b"]) * size, n=size)
+    t = np.arange(size) * (PERIOD / points)
+    levels = [difference[(n + 1) * points - 1] for n in range(len(codes))]
+    times = []
+    for n in range(len(codes)):
+        before, after = levels[n - 1], levels[n]
+        if before == after:
+            continue
+        half = 0.5 * (before + after)
+        window = slice(n * points, (n + 1) * points)
+        wave = difference[window] - half
+        index = np.nonzero(np.sign(wave[1:]) != np.sign(wave[:-1]))[0][0]
+        grid = t[window]
+        crossing = grid[index] - wave[index] * (grid[index + 1] - grid[index]) / (wave[index + 1] - wave[index])
+        times.append(crossing - n * PERIOD)
+    return np.array(times)
+
+
+@pytest.mark.parametrize("slope", [100e-12, 200e-12])
+def test_charge_transfer_moves_each_turn_by_the_leaving_side(slope):
+    print(f"MSB cell 0 toggles against code 0, g = {slope * 1e12:.0f} ps/V")
+    codes = np.array([0, 128] * 4)
+    plain = ideal()
+    moved = Parameters(plain.cell_currents, plain.transitions, transfer={s: slope for s in SEGMENTS})
+    shift = step_times(moved, codes) - step_times(plain, codes)
+
+    # The record opens with a turn to B, which leaves A at 128 LSB; turns to A leave B at full scale
+    full = LOAD * plain.cell_currents.sum()
+    expected = np.array([-slope * (LOAD * plain.cell_currents[0] - full / 2), -slope * (full - full / 2)] * 4)
+    assert shift == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_transfer_slopes_read_twice_the_residual_slope(monkeypatch):
+    print("transistors' centroids that move 70 ps/V more than the model's with v_T - v_F give g = 140 ps/V")
+    volts = {2: -0.19, 450: 0.02, 882: 0.17}
+    slopes = {"msb": 70e-12, "mid": 60e-12, "lsb4": 110e-12, "lsb1": 80e-12}
+
+    def measured(code):
+        found = {}
+        for segment in slopes:
+            for direction, sign in (("up", 1), ("down", -1)):
+                difference = sign * volts[code]
+                before = {"a": 0.1 + difference / 2, "b": 0.1 - difference / 2}
+                if direction == "down":
+                    before = {"a": before["b"], "b": before["a"]}
+                found[(segment, direction)] = (1.3e-9 + slopes[segment] * difference + 5e-12 * code / 882, before)
+        return found
+
+    monkeypatch.setattr(blocks, "differential_centroids", measured)
+    monkeypatch.setattr(blocks, "model_centroids", lambda parameters, code: {
+        (segment, direction): 1.3e-9 + 5e-12 * code / 882 for segment in slopes for direction in ("up", "down")})
+    found = blocks.transfer_slopes({code: code for code in volts}, ideal())
+    assert found == pytest.approx({segment: 2 * slope for segment, slope in slopes.items()}, rel=1e-9)
+
+    # Held codes that hardly move the outputs leave the slope undecided
+    volts.update({2: 0.0, 450: 0.01, 882: 0.02})
+    with pytest.raises(blocks.BlockError, match="mV only"):
+        blocks.transfer_slopes({code: code for code in volts}, ideal())
+
+
+def test_held_deck_rewrites_every_held_cell():
+    with open(os.path.join(blocks.ROOT, "benches", "steps.sp")) as handle:
+        text = handle.read()
+    high = blocks.held_deck(text, 882)
+    assert "vdata6 data_source6 0 {vdd}" in high and "vdata21 data_source21 0 {vdd}" in high
+    assert "vdata0 data_source0 0 pulse(" in high
+    assert "v(xdac.xlow.xl21_m)={vdd} v(xdac.xlow.xl21_mb)=0" in high
+    low = blocks.held_deck(text, 2)
+    assert "vdata1 data_source1 0 0" in low and "vdata23 data_source23 0 {vdd}" in low
+    assert "v(xdac.xlow.xl8_m)=0 v(xdac.xlow.xl8_mb)={vdd}" in low
+    with pytest.raises(blocks.BlockError, match="held data sources"):
+        blocks.held_deck(text.replace("vdata5 data_source5 0 0", "vdata5 data_source5 0 0.5"), 2)

@@ -146,7 +146,8 @@ def test_parameter_file_is_read_for_the_records(tmp_path):
               "admittance": {"codes": [0, 512, 1023], "volts": [0, 0.1, 0.2], "frequencies": [1, 1e7],
                              "real": np.zeros((2, 3, 3)).tolist(), "imag": np.zeros((2, 3, 3)).tolist()},
               "noise": {"frequencies": [1e3, 1e8], "current_density": [1e-11, 1e-11]},
-              "gm_over_id": GM_OVER_ID}
+              "gm_over_id": GM_OVER_ID,
+              "transfer": {segment: 150e-12 for segment in ("msb", "mid", "lsb4", "lsb1")}}
     path = tmp_path / "model_parameters.json"
     path.write_text(json.dumps(record))
     for sample in (1, 2):

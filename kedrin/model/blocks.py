@@ -10,11 +10,13 @@ from kedrin.benches.linearity import CELLS, switch_kind
 from kedrin.measure.edges import crossings
 from kedrin.measure.io import read_wrdata
 from kedrin.measure.linearity import steering
-from kedrin.model.dac import Admittance
+from kedrin.model.dac import Admittance, Parameters, state_spectra
 from kedrin.post import steps as steps_bench
 
 TONE = 10.9375e6
 HARMONICS = (1, 2, 3)
+# Multiples of 6 tones cover the harmonics of tones up to 90 MHz, where they fold back
+BAND_MULTIPLES = (6, 12, 18, 24)
 ADMITTANCE_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 ADMITTANCE_VOLTS = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25)
 NOISE_CODE = 512
@@ -23,6 +25,17 @@ NOISE_STOP = 100e6
 LOAD = 100.0
 LOAD_CAPACITANCE = 2e-12
 STEP_CODE = 450
+STEPPED_CELLS = (0, 7, 22, 24)
+# Cells that the steps deck holds at IOUTA: its own code 450, and a low and a high code
+# around it for the charge transfer, each with the stepped cells at IOUTB
+HELD_CELLS = {
+    2: (23,),
+    450: (1, 2, 3) + tuple(range(8, 16)) + (23,),
+    882: tuple(range(1, 7)) + tuple(range(8, 22)) + (23,),
+}
+TRANSFER_CODES = (2, 882)
+MODEL_STEP_SAMPLES = 16
+MODEL_STEP_UP = 6
 SEGMENT_CELLS = {"msb": 0, "mid": 7, "lsb4": 22, "lsb1": 24}
 SOURCE_UNITS = {"msb": "xs0_0", "mid": "xs7", "lsb4": "xs22", "lsb2": "xs23", "lsb1": "xs24"}
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -69,6 +82,31 @@ def switch_lines(code, vdd, outputs):
         lines.append(f"vgb{cell} gb{cell} 0 {high:g}")
         lines.append(f"xsw{cell} c{cell} ga{cell} gb{cell} {outputs(cell)} outb vdda "
                      f"{switch_kind(cell)}")
+    return lines
+
+
+def slice_lines(code, vdd):
+    """The slices as the whole DAC has them, data and clocks held and every switch gate forced.
+
+    The admittance is read on the same switch netlist as the transistor runs,
+    drawn and extracted where the configuration gives the slices' layouts,
+    because the drawn switches' drains and output wiring add capacitance that
+    the schematic switches lack. A source on each gate net overrides the final
+    buffer stage.
+    """
+    on = cells_on(code)
+    msb, low = range(0, 7), range(7, CELLS)
+    lines = ["", "* slices with data and clocks held, every switch gate forced to one code",
+             "vdigital vddd 0 {vdd}",
+             "xmsb " + " ".join("0" for _ in msb) + " 0 vddd " + " ".join(f"c{k}" for k in msb)
+             + " outa outb vddd 0 vdda kd_msb_slice",
+             "xlow " + " ".join("0" for _ in low) + " 0 vddd 0 vddd " + " ".join(f"c{k}" for k in low)
+             + " outa outb vddd 0 vdda kd_low_slice"]
+    for cell in range(CELLS):
+        low_level, high_level = (0, vdd) if cell in on else (vdd, 0)
+        instance = "xmsb" if cell in msb else "xlow"
+        lines.append(f"vga{cell} {instance}.ga{cell} 0 {low_level:g}")
+        lines.append(f"vgb{cell} {instance}.gb{cell} 0 {high_level:g}")
     return lines
 
 
@@ -124,25 +162,29 @@ def cell_currents(folder, header, netlist, vdd):
 
 
 def admittance(folder, header, netlist, vdd):
-    """IOUTA admittance over code and output voltage, near DC and at the tone's harmonics."""
+    """IOUTA admittance over code and output voltage, near DC, at the tone's harmonics and up to 262.5 MHz."""
     body = array_lines(header, netlist)
-    body += switch_lines(0, vdd, lambda cell: "outa")
+    body += slice_lines(0, vdd)
     body += ["", "* IOUTA on a source that sets its voltage and carries the test signal",
              "vout outa 0 dc 0 ac 1", "rloadb outb 0 100", "cloadb outb 0 2p"]
+    # Keep each point's plots only until they are written: the drawn slices hold thousands
+    # of nodes, and 54 points of plots filled 12 GB
     control = ["set wr_singlescale", "set appendwrite"]
     for code in ADMITTANCE_CODES:
         control += gate_alters(code, vdd)
         for volts in ADMITTANCE_VOLTS:
             control += [f"alter vout dc={volts:g}", "ac lin 1 1 1", "wrdata model_admittance.dat i(vout)",
                         f"ac lin {len(HARMONICS)} {TONE * HARMONICS[0]:g} {TONE * HARMONICS[-1]:g}",
-                        "wrdata model_admittance.dat i(vout)"]
+                        "wrdata model_admittance.dat i(vout)",
+                        f"ac lin {len(BAND_MULTIPLES)} {TONE * BAND_MULTIPLES[0]:g} {TONE * BAND_MULTIPLES[-1]:g}",
+                        "wrdata model_admittance.dat i(vout)", "destroy all"]
     data_path = os.path.join(folder, "model_admittance.dat")
     if os.path.exists(data_path):
         os.remove(data_path)
     write(os.path.join(folder, "model_admittance.sp"), "Kedrin model: output admittance", body, control)
     spice.run("model_admittance.sp", folder, "model_admittance.log")
 
-    frequencies = [1.0] + [TONE * harmonic for harmonic in HARMONICS]
+    frequencies = [1.0] + [TONE * multiple for multiple in HARMONICS + BAND_MULTIPLES]
     rows = read_rows(data_path, 3)
     expected = len(ADMITTANCE_CODES) * len(ADMITTANCE_VOLTS) * len(frequencies)
     if len(rows) != expected:
@@ -215,8 +257,38 @@ def noise(folder, header, netlist, vdd):
                       "rppd_output_v2": resistors}}
 
 
-def step_deck(folder, header, netlist):
-    """The steps bench's deck on the whole DAC, with this run's models and cells."""
+def held_deck(text, code):
+    """The steps deck with its held cells set to another held code."""
+    held = set(HELD_CELLS[code])
+
+    # Rewrite the held data sources
+    def source(match):
+        level = "{vdd}" if int(match.group(1)) in held else "0"
+        return f"vdata{match.group(1)} data_source{match.group(1)} 0 {level}"
+    text, count = re.subn(r"^vdata(\d+) data_source\d+ 0 (?:\{vdd\}|0)$", source, text, flags=re.M)
+    if count != CELLS - len(STEPPED_CELLS):
+        raise BlockError(f"benches/steps.sp: {count} held data sources, expected {CELLS - len(STEPPED_CELLS)}")
+
+    # Start the held low-slice latches in their new state
+    def latch(match):
+        cell = int(match.group(1))
+        if cell in STEPPED_CELLS:
+            return match.group(0)
+        one, other = ("{vdd}", "0") if cell in held else ("0", "{vdd}")
+        return (f"v(xdac.xlow.xl{cell}_m)={one} v(xdac.xlow.xl{cell}_mb)={other} "
+                f"v(xdac.xlow.xl{cell}_qa)={other} v(xdac.xlow.xl{cell}_qb)={one}")
+    text, count = re.subn(r"v\(xdac\.xlow\.xl(\d+)_m\)=\S+ v\(xdac\.xlow\.xl\d+_mb\)=\S+ "
+                          r"v\(xdac\.xlow\.xl\d+_qa\)=\S+ v\(xdac\.xlow\.xl\d+_qb\)=\S+", latch, text)
+    if count != 18:
+        raise BlockError(f"benches/steps.sp: {count} low-slice latch states, expected 18")
+    return text
+
+
+def step_deck(folder, header, netlist, code=STEP_CODE):
+    """The steps bench's deck on the whole DAC, with this run's models and cells, at a held code.
+
+    Each held code runs in a folder of its own, because the deck writes fixed file names.
+    """
     with open(os.path.join(ROOT, "benches", "steps.sp")) as handle:
         text = handle.read()
     include = ".include $ROOT/cells/kd_dac.sp"
@@ -224,9 +296,81 @@ def step_deck(folder, header, netlist):
         raise BlockError(f"benches/steps.sp no longer holds '{include}'")
     text = text.replace(include, f".include {header}\n.include {netlist}\n"
                                  f".include {os.path.join(ROOT, 'cells', 'kd_dac.sp')}")
+    if code != STEP_CODE:
+        text = held_deck(text, code)
+        folder = os.path.join(folder, f"steps_{code}")
+        os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "model_steps.sp"), "w") as handle:
         handle.write(text)
     spice.run("model_steps.sp", folder, "model_steps.log")
+    return folder
+
+
+def differential_centroids(folder):
+    """Each step's differential centroid, as the ammeters read it, and the load voltages before it."""
+    out = read_wrdata(os.path.join(folder, steps_bench.OUT_FILE), steps_bench.OUT_COLUMNS)
+    t = out["time"]
+    edges = steps_bench.launch_edges(t, out["clk"], float(np.median(out["vddd"])) / 2)
+    metered = {"a": out["iouta"], "b": out["ioutb"]}
+    reference = {side: steps_bench.slot_wave(t, wave, edges[0])[1] for side, wave in metered.items()}
+    found = {}
+    for (segment, direction), edge in zip(steps_bench.SLOTS[1:], edges[1:]):
+        centroids = []
+        for side in ("a", "b"):
+            grid, wave = steps_bench.slot_wave(t, metered[side], edge)
+            centroids.append(steps_bench.centroid(grid, wave - reference[side], f"{segment} {direction}")[0])
+        before = {side: LOAD * float(np.interp(edge - 0.1e-9, t, metered[side])) for side in ("a", "b")}
+        found[(segment, direction)] = (float(np.mean(centroids)), before)
+    return found
+
+
+def model_centroids(parameters, code, period=5e-9, points=1000):
+    """The same differential centroids of the model, playing the deck's cell states."""
+    found = {}
+    for segment, cell in SEGMENT_CELLS.items():
+        states = np.zeros((CELLS, MODEL_STEP_SAMPLES))
+        states[list(HELD_CELLS[code])] = 1.0
+        states[cell, MODEL_STEP_UP:MODEL_STEP_UP + 2] = 1.0
+        spectra = state_spectra(states, period, parameters, points, noise=False)
+        size = MODEL_STEP_SAMPLES * points
+        t = np.arange(size) * (period / points)
+        waves = {side: np.fft.irfft(spectrum * size, n=size) for side, spectrum in spectra.items()}
+        for direction, sample in (("up", MODEL_STEP_UP), ("down", MODEL_STEP_UP + 2)):
+            centroids = []
+            for side in ("a", "b"):
+                grid, wave = steps_bench.slot_wave(t, waves[side], sample * period)
+                centroids.append(steps_bench.centroid(grid, wave, f"model {segment} {direction}")[0])
+            found[(segment, direction)] = float(np.mean(centroids))
+    return found
+
+
+def transfer_slopes(folders, parameters):
+    """g of each segment: the transistors' differential centroid less the model's, against v_T - v_F.
+
+    A turn moves both its steps earlier by g (v_F - v_mid), and v_F - v_mid is
+    half of v_F - v_T, so the residual rises with v_T - v_F at g / 2.
+    """
+    plain = Parameters(parameters.cell_currents, parameters.transitions, parameters.admittance,
+                       parameters.noise, parameters.gm_over_id)
+    residuals = {}
+    for code, folder in folders.items():
+        measured = differential_centroids(folder)
+        model = model_centroids(plain, code)
+        for (segment, direction), (centroid, before) in measured.items():
+            joined, left = ("a", "b") if direction == "up" else ("b", "a")
+            residuals.setdefault((segment, direction), []).append(
+                (before[joined] - before[left], centroid - model[(segment, direction)]))
+    slopes = {}
+    for segment in SEGMENT_CELLS:
+        fitted = []
+        for direction in ("up", "down"):
+            volts, residual = np.array(residuals[(segment, direction)]).T
+            if np.ptp(volts) < 0.05:
+                raise BlockError(f"steps: the held codes move v_T - v_F of {segment} {direction} by "
+                                 f"{np.ptp(volts) * 1e3:.1f} mV only")
+            fitted.append(np.polyfit(volts, residual, 1)[0])
+        slopes[segment] = float(2 * np.mean(fitted))
+    return slopes
 
 
 def level_time(grid, normalized, level, label):
@@ -372,4 +516,12 @@ def simulate(folder, header, netlist, vdd, log=print):
     shunt = LOAD_CAPACITANCE + table.capacitance(NOISE_CODE / 1023, LOAD * level)
     impedance = LOAD / (1 + 2j * np.pi * frequencies * LOAD * shunt)
     spectrum["current_density"] = (np.sqrt(spectrum["voltage_density_v2"]) / np.abs(impedance)).tolist()
+
+    # Fit the charge transfer from the steps at three held codes against the model
+    folders = {STEP_CODE: folder}
+    for code in TRANSFER_CODES:
+        log(f"model: the steps at held code {code}, for the charge transfer")
+        folders[code] = step_deck(folder, header, netlist, code)
+    plain = Parameters.from_dict({**parameters, "transfer": {segment: 0.0 for segment in SEGMENT_CELLS}})
+    parameters["transfer"] = transfer_slopes(folders, plain)
     return parameters

@@ -7,9 +7,23 @@ Output A carries
 
 and output B the same with a and b exchanged and s_k replaced by 1 - s_k. a_k
 and b_k are the shares of cell k's current that its two switches pass. Each
-moves as a ramp of width w centred on the launching clock edge plus the
+moves as a ramp of width w centred on the launching clock edge t_n plus the
 segment's on or off delay, the IOUTA side plus half the true-to-complement
-skew and the IOUTB side minus half. What neither switch passes,
+skew and the IOUTB side minus half, plus the cell's own error of that edge
+and the charge transfer's advance:
+
+    turn to IOUTA:  a_k at t_n + on + skew / 2 + da_on_k - g (v_B(t_n) - v_mid)
+                    b_k at t_n + off - skew / 2 + db_off_k - g (v_B(t_n) - v_mid)
+    turn to IOUTB:  a_k at t_n + off + skew / 2 + da_off_k - g (v_A(t_n) - v_mid)
+                    b_k at t_n + on - skew / 2 + db_on_k - g (v_A(t_n) - v_mid)
+
+A cell's common node settles at a level that follows the output it is steered
+to, so each turn moves a charge C_n kappa (v_F - v_mid) from the output F that
+the cell leaves to the one it joins, beyond what Q_A holds. Both steps of the
+turn carry it by moving earlier by g (v_F - v_mid), where g = C_n kappa / I_k
+is the segment's, v_F is F's settled voltage before the edge and v_mid is half
+the full-scale swing. e_k is the cell's relative current error, and every
+error is 0 unless the record is given its own. What neither switch passes,
 h_k = 1 - a_k - b_k, is held back on the common node and returned as r_k, h_k
 low-passed with the return time, to the side that the cell turns to (s_k is 1
 from the start of a turn to IOUTA and 0 from the start of a turn to IOUTB).
@@ -157,7 +171,7 @@ class Admittance:
 class Parameters:
     """Every parameter of the model, from the block simulations at one corner."""
 
-    def __init__(self, cell_currents, transitions, admittance=None, noise=None, gm_over_id=None):
+    def __init__(self, cell_currents, transitions, admittance=None, noise=None, gm_over_id=None, transfer=None):
         self.cell_currents = np.asarray(cell_currents, dtype=float)
         if self.cell_currents.shape != (CELLS,) or not np.all(self.cell_currents > 0):
             raise ModelError(f"cell currents: expected {CELLS} positive currents")
@@ -168,11 +182,15 @@ class Parameters:
         self.admittance = admittance
         self.noise = noise
         self.gm_over_id = gm_over_id or {}
+        self.transfer = {segment: 0.0 for segment in SEGMENTS} if transfer is None else dict(transfer)
+        lost = [segment for segment in SEGMENTS if not np.isfinite(self.transfer.get(segment, np.nan))]
+        if lost:
+            raise ModelError(f"charge transfer missing for {', '.join(lost)}")
 
     @classmethod
     def from_dict(cls, data):
         """Parameters from the block simulations' record, checked item by item."""
-        for key in ("cell_currents", "transitions", "admittance", "noise"):
+        for key in ("cell_currents", "transitions", "admittance", "noise", "transfer"):
             if key not in data:
                 raise ModelError(f"the block simulations give no '{key}'")
         transitions = {}
@@ -197,8 +215,14 @@ class Parameters:
             raise ModelError(f"noise: bad or missing density ({error})") from None
         if frequencies.size < 2 or frequencies.shape != density.shape or np.any(density < 0):
             raise ModelError("noise: the density must be a non-negative list over rising frequency")
+        try:
+            transfer = {segment: float(value) for segment, value in data["transfer"].items()}
+        except (AttributeError, TypeError, ValueError) as error:
+            raise ModelError(f"charge transfer: bad value ({error})") from None
+        if "lsb2" not in transfer and {"lsb4", "lsb1"} <= set(transfer):
+            transfer["lsb2"] = 0.5 * (transfer["lsb4"] + transfer["lsb1"])
         return cls(data["cell_currents"], transitions, Admittance.from_parameters(data["admittance"]),
-                   (frequencies, density), data.get("gm_over_id"))
+                   (frequencies, density), data.get("gm_over_id"), transfer)
 
     @classmethod
     def ideal(cls, full_scale=2e-3, period=5e-9):
@@ -211,15 +235,62 @@ class Parameters:
             self.transitions[segment].check(segment, period)
 
 
-def cell_shares(t, states, period, transition):
-    """a(t), b(t) and the returned share r(t) of one cell."""
+EDGE_ERRORS = ("a_on", "b_off", "a_off", "b_on")
+
+
+@dataclass
+class CellErrors:
+    """Each cell's own errors: relative current, and the shift of each of its four switch edges in seconds.
+
+    a_on and b_off are the edges of a turn to IOUTA, a_off and b_on those of a
+    turn to IOUTB.
+    """
+
+    current: np.ndarray = None
+    a_on: np.ndarray = None
+    b_off: np.ndarray = None
+    a_off: np.ndarray = None
+    b_on: np.ndarray = None
+
+    def __post_init__(self):
+        for name in self.__dataclass_fields__:
+            value = getattr(self, name)
+            value = np.zeros(CELLS) if value is None else np.array(value, dtype=float)
+            if value.shape != (CELLS,) or not np.all(np.isfinite(value)):
+                raise ModelError(f"cell errors: {name} must be {CELLS} numbers")
+            setattr(self, name, value)
+
+    def edges(self, cell):
+        return tuple(getattr(self, name)[cell] for name in EDGE_ERRORS)
+
+    def check(self, parameters, period):
+        """Fail if a cell's ramps leave their own sample with its errors."""
+        for cell in range(CELLS):
+            nominal = parameters.transitions[SEGMENT_OF_CELL[cell]]
+            shifts = self.edges(cell)
+            latest = max(nominal.on_delay, nominal.off_delay) + abs(nominal.skew) / 2 + max(shifts)
+            earliest = min(nominal.on_delay, nominal.off_delay) - abs(nominal.skew) / 2 + min(shifts)
+            if earliest - nominal.edge / 2 < 0 or latest + nominal.edge / 2 > period:
+                raise ModelError(f"cell {cell}: its errors move a ramp out of its own sample")
+
+
+def cell_shares(t, states, period, transition, edges=(0.0, 0.0, 0.0, 0.0), advance=None):
+    """a(t), b(t) and the returned share r(t) of one cell.
+
+    edges shifts the cell's a_on, b_off, a_off and b_on ramps, and advance[n]
+    moves both ramps of a turn at sample n earlier.
+    """
     previous = np.roll(states, 1)
     changes = np.nonzero(states != previous)[0]
     launch = period * changes
     to_a = states[changes] > previous[changes]
     half = transition.edge / 2
-    a_centre = launch + np.where(to_a, transition.on_delay, transition.off_delay) + transition.skew / 2
-    b_centre = launch + np.where(to_a, transition.off_delay, transition.on_delay) - transition.skew / 2
+    a_on, b_off, a_off, b_on = edges
+    common = 0.0 if advance is None else -np.asarray(advance)[changes]
+    a_centre = (launch + np.where(to_a, transition.on_delay + a_on, transition.off_delay + a_off)
+                + transition.skew / 2 + common)
+    b_centre = (launch + np.where(to_a, transition.off_delay + b_off, transition.on_delay + b_on)
+                - transition.skew / 2 + common)
     a = ramps(t, previous[0], a_centre, half, states[changes])
     b = ramps(t, 1 - previous[0], b_centre, half, 1 - states[changes])
 
@@ -227,13 +298,15 @@ def cell_shares(t, states, period, transition):
     held = 1.0 - a - b
     decay = np.exp(-(t[1] - t[0]) / transition.return_time)
     returned = lfilter([1 - decay], [1, -decay], held)
-    start = launch + min(transition.on_delay, transition.off_delay) - abs(transition.skew) / 2 - half
+    start = np.minimum(a_centre, b_centre) - half
     to_side_a = ramps(t, previous[0], start, 0.0, states[changes])
     return a, b, returned * to_side_a, returned * (1 - to_side_a)
 
 
 def ramps(t, start, centres, half, targets):
     """Piecewise-linear level that ramps to each target, centred on each time."""
+    if np.size(centres) == 0:
+        return np.full(t.shape, float(start))
     knots_t = np.concatenate([[t[0]], np.ravel(np.column_stack([centres - half, centres + half]))])
     levels = np.concatenate([[start], np.ravel(np.column_stack([np.r_[start, targets[:-1]], targets]))])
     return np.interp(t, knots_t, levels)
@@ -243,14 +316,30 @@ def load_impedance(frequencies):
     return LOAD / (1 + 2j * np.pi * frequencies * LOAD * LOAD_CAPACITANCE)
 
 
-def output_spectra(codes, period, parameters, points=1000, seed=1, noise=True):
+def output_spectra(codes, period, parameters, points=1000, seed=1, noise=True, errors=None):
     """Spectra of both output currents over one period of a repeating code record.
 
     Coefficient m is (1 / record length) times the integral against
     exp(-j 2 pi m t / length), so a cosine of amplitude A gives A / 2.
+    errors, a CellErrors, adds each cell's own current and timing errors.
     """
+    return state_spectra(thermometer(codes), period, parameters, points, seed, noise, errors)
+
+
+def state_spectra(states, period, parameters, points=1000, seed=1, noise=True, errors=None):
+    """Spectra of both output currents for cell states given directly, cells by rows."""
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 2 or states.shape[0] != CELLS or not np.all((states == 0) | (states == 1)):
+        raise ModelError(f"cell states must be {CELLS} rows of 0 and 1")
     parameters.check(period)
-    states = thermometer(codes)
+    errors = CellErrors() if errors is None else errors
+    errors.check(parameters, period)
+    currents = parameters.cell_currents * (1 + errors.current)
+
+    # Settled load voltages before each edge, from the code before it
+    before = {"a": LOAD * (currents @ np.roll(states, 1, axis=1)),
+              "b": LOAD * (currents @ (1 - np.roll(states, 1, axis=1)))}
+    middle = LOAD * currents.sum() / 2
     size = states.shape[1] * points
     t = np.arange(size) * (period / points)
     frequencies = np.fft.rfftfreq(size, period / points)
@@ -258,9 +347,11 @@ def output_spectra(codes, period, parameters, points=1000, seed=1, noise=True):
     share = {"a": np.zeros(size), "b": np.zeros(size)}
     for cell in range(CELLS):
         transition = parameters.transitions[SEGMENT_OF_CELL[cell]]
-        a, b, return_a, return_b = cell_shares(t, states[cell], period, transition)
-        current["a"] += parameters.cell_currents[cell] * (a + return_a)
-        current["b"] += parameters.cell_currents[cell] * (b + return_b)
+        leaving = np.where(states[cell] > 0, before["b"], before["a"])
+        advance = parameters.transfer[SEGMENT_OF_CELL[cell]] * (leaving - middle)
+        a, b, return_a, return_b = cell_shares(t, states[cell], period, transition, errors.edges(cell), advance)
+        current["a"] += currents[cell] * (a + return_a)
+        current["b"] += currents[cell] * (b + return_b)
         share["a"] += WEIGHTS[cell] * a / TOP
         share["b"] += WEIGHTS[cell] * b / TOP
 
@@ -294,9 +385,9 @@ def power(coefficients, half):
     return result
 
 
-def tone_record(codes, cycles, period, parameters, points=1000, seed=1, noise=True):
+def tone_record(codes, cycles, period, parameters, points=1000, seed=1, noise=True, errors=None):
     """Differential and single-ended figures of a one-tone record, DC to half the rate."""
-    spectra = output_spectra(codes, period, parameters, points, seed, noise)
+    spectra = output_spectra(codes, period, parameters, points, seed, noise, errors)
     half = len(codes) // 2
     differential = tone_figures(power(spectra["a"] - spectra["b"], half), cycles)
     single = tone_figures(power(spectra["a"], half), cycles)

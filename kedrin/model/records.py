@@ -13,7 +13,7 @@ from kedrin import sine
 from kedrin.benches.linearity import DNL_LIMIT, INL_LIMIT
 from kedrin.measure.io import read_figures
 from kedrin.measure.linearity import dnl_inl, worst
-from kedrin.measure.spectrum import ideal_codes, tone_figures
+from kedrin.measure.spectrum import harmonic_bin, ideal_codes, tone_figures
 from kedrin.model.bench import load
 from kedrin.model.dac import CELLS, SEGMENT_OF_CELL, ModelError, output_spectra, power, static_levels
 
@@ -211,15 +211,15 @@ def nearest_odd_bin(frequency, samples=RECORD_SAMPLES, period=sine.PERIOD):
 
 
 def tone_result(level, tone):
-    """SFDR, SNDR and HD2 of one tone, HD2 folded back where it passes half the rate."""
+    """SFDR, SNDR, HD2 and HD3 of one tone, harmonics folded back where they pass half the rate."""
     half = level.size - 1
     if tone < half / 2:
         return tone_figures(level, tone)
     others = np.delete(level[1:], tone - 1)
-    folded = 2 * tone if 2 * tone <= half else 2 * half - 2 * tone
     return {"sfdr_dbc": float(10 * np.log10(level[tone] / others.max())),
             "sndr_db": float(10 * np.log10(level[tone] / others.sum())),
-            "hd2_dbc": float(10 * np.log10(level[folded] / level[tone]))}
+            "hd2_dbc": float(10 * np.log10(level[harmonic_bin(tone, 2, half)] / level[tone])),
+            "hd3_dbc": float(10 * np.log10(level[harmonic_bin(tone, 3, half)] / level[tone]))}
 
 
 def frequency_record(parameter_path, tones=TONES_MHZ, samples=RECORD_SAMPLES, points=RECORD_POINTS):
