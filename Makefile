@@ -176,15 +176,22 @@ plots:
 # The results are recorded in doc/model.rst.
 MODEL_RECORDS := build/records
 MODEL_RUN := $(MODEL_RECORDS)/model
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+MODEL_DONE := $(MODEL_RUN)/runs.done
+MODEL_TT := $(MODEL_RUN)/spec/model/tt/model_parameters.json
 LINEARITY_RUN ?=
 LINEARITY_FRESH := $(MODEL_RECORDS)/linearity
+
+# The model bench at the four corners, once; delete the run folder to simulate it again
+$(MODEL_DONE): | cosim layout
+	mkdir -p $(MODEL_RECORDS)
+	signoff sim signoff/kedrin.toml model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_RUN)
+	touch $@
 
 .PHONY: model-records
 model-records: SHELL := /bin/bash
 model-records: .SHELLFLAGS := -o pipefail -c
-model-records: layout
-	mkdir -p $(MODEL_RECORDS)
-	signoff sim signoff/kedrin.toml model --corner tt,ss_hot -j 2 --out $(MODEL_RUN)
+model-records: $(MODEL_DONE)
 ifeq ($(LINEARITY_RUN),)
 	signoff sim signoff/kedrin.toml linearity --corner ss_hot --samples 100 -j 4 --out $(LINEARITY_FRESH)
 endif
@@ -238,6 +245,105 @@ skew-mismatch: layout
 	@status=0; \
 	signoff sim signoff/kd_msb_slice.toml skew --corner $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) -j $(SKEW_JOBS) \
 		--out $(SKEW_RUN) | tee $(SKEW_RECORDS)/sim.log || status=1; \
-	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) \
+	$(PYTHON) -m kedrin.skew_records $(SKEW_RUN)/spec/skew --corners $(SKEW_CORNERS) --samples $(SKEW_SAMPLES) --timing \
 		2>&1 | tee $(SKEW_RECORDS)/summary.log || status=1; \
 	exit $$status
+
+# The sine at tt over four fixed-seed mismatch samples of the whole DAC, with the nominal run,
+# on the drawn array (fingers joined), outside CI. Each sample's 25 cell currents are fitted
+# from its own 128 settled output levels and given to the model, whose differential HD2 stands
+# beside the transistors'. The records are in doc/model.rst, section Distortion of real parts.
+SINE_MISMATCH_SAMPLES ?= 4
+SINE_MISMATCH_JOBS ?= 5
+SINE_MISMATCH_RECORDS ?= build/records/sine-mismatch
+SINE_MISMATCH_DONE := $(SINE_MISMATCH_RECORDS)/sim/runs.done
+
+$(SINE_MISMATCH_DONE): | cosim layout
+	mkdir -p $(SINE_MISMATCH_RECORDS)
+	-signoff sim signoff/kedrin.toml sine --corner tt --samples $(SINE_MISMATCH_SAMPLES) \
+		-j $(SINE_MISMATCH_JOBS) --out $(SINE_MISMATCH_RECORDS)/sim | tee $(SINE_MISMATCH_RECORDS)/sim.log
+	touch $@
+
+.PHONY: sine-mismatch
+sine-mismatch: SHELL := /bin/bash
+sine-mismatch: .SHELLFLAGS := -o pipefail -c
+sine-mismatch: $(SINE_MISMATCH_DONE) $(MODEL_DONE)
+	$(PYTHON) -m kedrin.sine_records mismatch $(SINE_MISMATCH_RECORDS)/sim/spec/sine \
+		--samples $(SINE_MISMATCH_SAMPLES) --parameters $(MODEL_TT) | tee $(SINE_MISMATCH_RECORDS)/summary.log
+
+# The full-scale sine at tt with 3, 13 and 31 cycles of the 128-sample record, each on a copy
+# of the project whose kedrin/sine.py differs only in its cycles, outside CI. Every record is
+# played by the model from its tt parameters too. The sign-off bench keeps 7 cycles.
+SWEEP_CYCLES ?= 3 13 31
+SWEEP_RECORDS ?= build/records/sine-sweep
+SWEEP_DONE := $(SWEEP_RECORDS)/runs.done
+
+$(SWEEP_DONE): | cosim layout
+	mkdir -p $(SWEEP_RECORDS)
+	@for cycles in $(SWEEP_CYCLES); do \
+		copy=$(SWEEP_RECORDS)/copy-$$cycles; \
+		rm -rf $$copy; mkdir -p $$copy/build; \
+		rsync -a --exclude /build --exclude /.git ./ $$copy/; \
+		cp -r build/cosim build/layout $$copy/build/; \
+		sed -i "s/^CYCLES = .*/CYCLES = $$cycles/" $$copy/kedrin/sine.py; \
+		(cd $$copy && $(PYTHON) -m kedrin.sine) || exit 1; \
+	done
+	-@for cycles in $(SWEEP_CYCLES); do \
+		echo "sine-sweep: $$cycles cycles"; \
+		(cd $(SWEEP_RECORDS)/copy-$$cycles && signoff sim signoff/kedrin.toml sine --corner tt \
+			--out $(abspath $(SWEEP_RECORDS))/cycles-$$cycles > $(abspath $(SWEEP_RECORDS))/cycles-$$cycles.log 2>&1) & \
+	done; wait
+	touch $@
+
+.PHONY: sine-sweep
+sine-sweep: SHELL := /bin/bash
+sine-sweep: .SHELLFLAGS := -o pipefail -c
+sine-sweep: $(SWEEP_DONE) $(SINE_MISMATCH_DONE) $(MODEL_DONE)
+	$(PYTHON) -m kedrin.sine_records sweep $(SWEEP_RECORDS) --cycles $(SWEEP_CYCLES) \
+		--seven $(SINE_MISMATCH_RECORDS)/sim/spec/sine/tt --parameters $(MODEL_TT) \
+		--plot doc/plots/band_tt.png --source "Sine sweep and model bench of $(RUN_COMMIT)." \
+		| tee $(SWEEP_RECORDS)/summary.log
+
+# The model's sine over 1000 mismatch samples of every cell's current and timing at tt and ss_hot,
+# and two tones at four corners, from the model bench's parameters, outside CI. The timing
+# sigmas are the table in kedrin/model/parts.py.
+PARTS_MISMATCH_CORNERS := tt ss_hot
+PARTS_TWOTONE_CORNERS := tt ss_hot ss_cold ff_cold
+model_parameters = $(foreach corner,$(1),$(MODEL_RUN)/spec/model/$(corner)/model_parameters.json)
+
+.PHONY: model-mismatch model-twotone
+model-mismatch: SHELL := /bin/bash
+model-mismatch: .SHELLFLAGS := -o pipefail -c
+model-mismatch: $(MODEL_DONE)
+	$(PYTHON) -m kedrin.model.parts mismatch $(call model_parameters,$(PARTS_MISMATCH_CORNERS)) \
+		| tee $(MODEL_RECORDS)/model-mismatch.log
+
+model-twotone: SHELL := /bin/bash
+model-twotone: .SHELLFLAGS := -o pipefail -c
+model-twotone: $(MODEL_DONE)
+	$(PYTHON) -m kedrin.model.parts twotone $(call model_parameters,$(PARTS_TWOTONE_CORNERS)) \
+		| tee $(MODEL_RECORDS)/model-twotone.log
+
+# The steps bench over 20 mismatch samples at tt and ss_hot, outside CI, and the model's timing
+# table from them and from the skew bench's samples of make skew-mismatch SKEW_CORNERS=tt,ss_hot.
+# The table it prints is pasted into kedrin/model/parts.py.
+STEPS_MISMATCH_CORNERS := tt,ss_hot
+STEPS_MISMATCH_SAMPLES ?= 20
+STEPS_MISMATCH_RECORDS ?= build/records/steps-mismatch
+STEPS_MISMATCH_DONE := $(STEPS_MISMATCH_RECORDS)/sim/runs.done
+
+$(STEPS_MISMATCH_DONE): | cosim layout
+	mkdir -p $(STEPS_MISMATCH_RECORDS)
+	-signoff sim signoff/kedrin.toml steps --corner $(STEPS_MISMATCH_CORNERS) --samples $(STEPS_MISMATCH_SAMPLES) \
+		-j 4 --out $(STEPS_MISMATCH_RECORDS)/sim | tee $(STEPS_MISMATCH_RECORDS)/sim.log
+	touch $@
+
+.PHONY: steps-mismatch model-timing
+steps-mismatch: $(STEPS_MISMATCH_DONE)
+
+model-timing: SHELL := /bin/bash
+model-timing: .SHELLFLAGS := -o pipefail -c
+model-timing: $(STEPS_MISMATCH_DONE)
+	$(PYTHON) -m kedrin.model.parts timing --skew $(SKEW_RUN)/spec/skew --steps $(STEPS_MISMATCH_RECORDS)/sim/spec/steps \
+		--corners $(STEPS_MISMATCH_CORNERS) --skew-samples $(SKEW_SAMPLES) --steps-samples $(STEPS_MISMATCH_SAMPLES) \
+		| tee $(MODEL_RECORDS)/timing-table.log

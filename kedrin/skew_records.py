@@ -9,7 +9,9 @@ import sys
 
 import numpy as np
 
-from kedrin.post.skew import CELLS
+from kedrin.measure.edges import crossings
+from kedrin.measure.io import read_wrdata
+from kedrin.post.skew import CELLS, GATE_COLUMNS, GATE_FILE, NODE_COLUMNS, NODE_FILE, SETTLE_NS
 
 LIMIT_PS = 5.0
 # A corner's sigma per edge is budgeted so that its nominal plus 2.7 sigma stays within the limit
@@ -230,6 +232,65 @@ def summarize(record):
     return row
 
 
+# Each cell's four gate edges: A turns on (ga falls) and B off (gb rises) on the turn to IOUTA,
+# A off and B on on the turn to IOUTB
+GATE_EDGES = (("to_a", "ga", "fall"), ("to_a", "gb", "rise"), ("to_b", "ga", "rise"), ("to_b", "gb", "fall"))
+EDGE_NAMES = [f"{gate}_{direction}_{turn}" for turn, gate, direction in GATE_EDGES]
+
+
+def gate_times(folder):
+    """Each cell's four gate crossings after the launching clock fall, in ps, each the mean over the writes."""
+    gates = read_wrdata(os.path.join(folder, GATE_FILE), GATE_COLUMNS)
+    nodes = read_wrdata(os.path.join(folder, NODE_FILE), NODE_COLUMNS)
+    half = 0.5 * float(np.median(nodes["vddd"]))
+    settle = SETTLE_NS * 1e-9
+    falls = crossings(nodes["time"], nodes["clk"], half, "fall")
+    falls = falls[falls > settle]
+    if falls.size == 0:
+        raise RecordError(f"{folder}: no falling clock edge after settling")
+    times = np.empty((CELLS, len(GATE_EDGES)))
+    for cell in range(CELLS):
+        for index, (_, gate, direction) in enumerate(GATE_EDGES):
+            found = crossings(gates["time"], gates[f"{gate}{cell}"], half, direction)
+            found = found[found > settle]
+            delays = []
+            for when in found:
+                launch = falls[falls < when]
+                if launch.size:
+                    delays.append(when - launch[-1])
+            if len(delays) < 2:
+                raise RecordError(f"{folder}: cell {cell} {gate} {direction}s {len(delays)} times after settling")
+            times[cell, index] = 1e12 * np.mean(delays)
+    return times
+
+
+def timing_record(folder, corner, samples):
+    """Covariance of the cells' four gate edges about each sample's mean of the seven cells."""
+    deviations = []
+    for seed in range(1, samples + 1):
+        times = gate_times(os.path.join(folder, f"{corner}_sample_{seed}"))
+        deviations.append(times - times.mean(axis=0))
+    deviations = np.concatenate(deviations)
+
+    # Deviations from a mean of seven lose a seventh of the variance
+    covariance = np.cov(deviations, rowvar=False) * CELLS / (CELLS - 1)
+    sigma = np.sqrt(np.diag(covariance))
+    print(f"{corner}: {samples} samples, {deviations.shape[0]} cells, gate edge sigma about the cells' mean")
+    for name, value in zip(EDGE_NAMES, sigma):
+        print(f"{corner}: {name:14s} {value:.3f} ps")
+    combinations = {
+        "skew to A (ga fall - gb rise)": np.array([1, -1, 0, 0]),
+        "skew to B (ga rise - gb fall)": np.array([0, 0, 1, -1]),
+        "differential centroid, to A less to B": np.array([0.5, 0.5, -0.5, -0.5]),
+    }
+    for label, weights in combinations.items():
+        print(f"{corner}: {label}: sigma {np.sqrt(weights @ covariance @ weights):.3f} ps")
+    print(f"{corner}: covariance (ps^2), rows and columns {', '.join(EDGE_NAMES)}")
+    for row in covariance:
+        print(f"{corner}:   " + " ".join(f"{value:8.4f}" for value in row))
+    return covariance
+
+
 COLUMNS = (("corner", "corner"), ("samples", "read"), ("within", "<= 5 ps"),
            ("rising_mean", "rise mean"), ("rising_sigma", "rise sigma"),
            ("falling_mean", "fall mean"), ("falling_sigma", "fall sigma"),
@@ -248,6 +309,8 @@ def main(arguments=None):
     parser.add_argument("folder", help="the skew bench's runs, RUN/spec/skew of signoff sim --out RUN")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--samples", type=int, required=True, help="samples expected at each corner")
+    parser.add_argument("--timing", action="store_true",
+                        help="also the covariance of each cell's four gate edges, from the runs' gate records")
     options = parser.parse_args(arguments)
     if options.samples < 2:
         raise RecordError(f"--samples {options.samples}: a sigma needs two samples at least")
@@ -269,6 +332,9 @@ def main(arguments=None):
 
     if rows:
         print_table(rows)
+    if options.timing and not problems:
+        for corner in corners:
+            timing_record(options.folder, corner, options.samples)
     if problems:
         print(f"skew records: failed, {len(problems)} missing or unreadable:", file=sys.stderr)
         for problem in problems:

@@ -167,3 +167,63 @@ def test_sample_beyond_the_count_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(RecordError, match="missing"):
         skew_records.main([str(tmp_path / "none"), "--corners", "tt", "--samples", "2"])
+
+
+def gate_files(folder, shifts, vdd=1.2):
+    """Gate and node records of one run: the clock falls at 12.5, 22.5 ns, and every cell writes
+    a turn to IOUTA after the first fall and a turn to IOUTB after the second, twice each.
+
+    shifts[cell] holds the ps after the clock fall of ga falling, gb rising, ga rising and gb falling.
+    """
+    from tests.wrdata_files import write_wrdata
+    from kedrin.post.skew import GATE_COLUMNS, NODE_COLUMNS, GATE_FILE, NODE_FILE
+
+    t = np.linspace(0, 52e-9, 52001)
+    falls = [12.5e-9, 22.5e-9, 32.5e-9, 42.5e-9]
+    clock = np.full(t.size, vdd)
+    for fall in falls:
+        clock[(t >= fall) & (t < fall + 5e-9)] = 0.0
+    wave = {"time": t, "clk": clock, "vddd": np.full(t.size, vdd)}
+    for name in ("cksb", "ckmb", "cklb") + tuple(f"c{k}" for k in range(CELLS)):
+        wave[name] = np.zeros(t.size)
+
+    def gate(edges, start_high):
+        level = np.full(t.size, vdd if start_high else 0.0)
+        high = start_high
+        for when in edges:
+            high = not high
+            level = np.where(t >= when, vdd if high else 0.0, level)
+        return level
+
+    for cell in range(CELLS):
+        a_fall, b_rise, a_rise, b_fall = (value * 1e-12 for value in shifts[cell])
+        wave[f"ga{cell}"] = gate([falls[0] + a_fall, falls[1] + a_rise, falls[2] + a_fall, falls[3] + a_rise], True)
+        wave[f"gb{cell}"] = gate([falls[0] + b_rise, falls[1] + b_fall, falls[2] + b_rise, falls[3] + b_fall], False)
+    folder.mkdir(parents=True)
+    write_wrdata(folder / GATE_FILE, wave, GATE_COLUMNS)
+    write_wrdata(folder / NODE_FILE, wave, NODE_COLUMNS)
+
+
+def test_gate_times_read_each_edge_after_its_clock(tmp_path):
+    print("four known edges a cell, each cell its own")
+    shifts = [[700 + cell, 690 - cell, 710 + 2 * cell, 705] for cell in range(CELLS)]
+    gate_files(tmp_path / "run", shifts)
+    times = skew_records.gate_times(str(tmp_path / "run"))
+    assert times == pytest.approx(np.array(shifts, dtype=float), abs=1.5)
+
+
+def test_timing_record_covariance_about_each_sample_mean(tmp_path, monkeypatch):
+    print("edge deviations of known covariance, with a common shift each sample that must drop out")
+    covariance = np.array([[4.0, 3.0, 1.0, 0.0], [3.0, 4.0, 0.0, 1.0], [1.0, 0.0, 2.0, 0.5], [0.0, 1.0, 0.5, 3.0]])
+    generator = np.random.default_rng(7)
+    factor = np.linalg.cholesky(covariance)
+    runs = {f"tt_sample_{seed}": 700 + 50 * seed + generator.standard_normal((CELLS, 4)) @ factor.T
+            for seed in range(1, 601)}
+    monkeypatch.setattr(skew_records, "gate_times", lambda folder: runs[os.path.basename(folder)])
+    found = skew_records.timing_record(str(tmp_path), "tt", 600)
+    assert found == pytest.approx(covariance, abs=0.25)
+
+
+def test_gate_times_fail_on_a_missing_record(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        skew_records.gate_times(str(tmp_path))
