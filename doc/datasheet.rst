@@ -755,12 +755,13 @@ Model
 
 The model (``kedrin/model/``, described in ``doc/model.rst``) takes its
 parameters from block simulations at the corner it runs: every cell's
-current, the output admittance over code and output voltage near DC and at
-the tone's first three harmonics, the ``.noise`` density of bias and array,
-and the steps of one cell of each segment in the whole DAC with the slice
-extracted. It sums the cells' currents with their delays, skew and the
-charge that each common node holds back and returns, subtracts what the
-output admittance draws, and adds the noise estimate.
+current, the output admittance of the drawn slices over code and output
+voltage from DC to 262.5 MHz, the ``.noise`` density of bias and array, and
+the steps of one cell of each segment in the whole DAC at three held codes.
+It sums the cells' currents with their delays, skew, the charge that each
+common node holds back and returns, and the charge that each turn moves from
+one output to the other, subtracts what the output admittance draws, and
+adds the noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -771,34 +772,103 @@ output admittance draws, and adds the noise estimate.
      - Transistors (CI)
      - Limit
    * - HD2, IOUTA alone (dBc)
-     - −54.47
-     - −56.15
+     - −57.98
+     - −56.24
      - error ≤ 3 dB (goal)
    * - SFDR, differential (dBc)
-     - 70.83
-     - 71.49
+     - 70.49
+     - 70.88
      - none
    * - HD2, differential (dBc)
-     - −89.38
-     - −105.83
+     - −89.08
+     - −110.45
      - ≤ −65 (stretch, transistors)
    * - SNDR (dB)
-     - 60.82
-     - 62.16
+     - 61.71
+     - 62.00
      - none
    * - SFDR of 20 tones (dB)
-     - 62.12
+     - 61.95
      - not simulated
      - ≥ 60 (stretch)
 
-The single-ended HD2 is common-mode and cancels in the difference. The on
-switches add output capacitance that grows with code and with output voltage
-(1.05 pF at code 0 and 0 V to 1.81 pF at code 1023 and 0.25 V, at the tone;
-the switches twice as wide of the redesign doubled it from the 0.53 pF at
-code 0 of the CI run of commit ``208bc49``, model bench), so each transition
-moves a charge that follows x(1−x). The model reads it 2.06 dB stronger than
-the transistors at tt (CI run of commit ``f3c692a``; the model bench runs at
-tt only in CI).
+The model figures come from the model bench run of ``make model-records``
+(model code of commit ``c684d6a``) and the transistor figures from the CI
+run of commit ``f3c692a``, whose circuit is unchanged. The model's
+differential HD2 includes its noise estimate, without which it reads
+−100.93 dBc. The single-ended HD2 is common-mode and cancels in the
+difference. The on switches add output capacitance that grows with code and
+output voltage (1.21 pF at code 0 and 0 V to 1.78 pF at code 1023 and 0.25 V
+at the tone, on the drawn slices), so each transition moves a charge that
+follows x(1−x). The model reads it 1.28 to 1.85 dB weaker than the
+transistors at the four corners (``doc/model.rst``).
+
+Distortion of real parts
+------------------------
+
+A part's differential HD2 is set by the mismatch of its cells, not by the
+nominal circuit. Over 1000 model parts at tt (each cell's current from the
+kit's matching, its four switch edges from the ``skew`` and ``steps``
+benches' mismatch samples) the differential HD2 of the 10.94 MHz tone has a
+median of −80.29 dBc, a 95th percentile of −72.85 dBc and a worst part of
+−68.75 dBc, and at ss_hot −78.64, −72.22 and −68.26 dBc (``make
+model-mismatch``, commit ``b7360c1``). The cells' current errors set the
+figure at tt; at ss_hot the turn delays of the cells come level with them at
+the 95th percentile. Half of the parts therefore read above −80.29 dBc and
+one in twenty above −72.85 dBc at tt, far from the nominal −110 dBc. The
+lever is the source array's gate area, and for the delays the gate area of
+the latch's write path and first buffer stages.
+
+Four transistor parts (``make sine-mismatch``, seeds 1 to 4, whole DAC with
+the switch array and clock driver extracted) give −72.63, −83.80, −95.10 and
+−82.09 dBc. The model given each part's own cell currents, fitted from its
+settled output levels, gives −73.12, −92.87, −94.84 and −80.32 dBc.
+
+.. list-table:: Across the band at tt, transistors (model), differential
+   :header-rows: 1
+
+   * - Tone (MHz)
+     - SFDR (dBc)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SNDR (dB)
+   * - 4.69
+     - 71.11 (71.51)
+     - −119.22 (−105.46)
+     - −73.93 (−73.09)
+     - 61.83 (61.51)
+   * - 10.94
+     - 70.88 (70.39)
+     - −110.45 (−100.93)
+     - −70.88 (−70.39)
+     - 62.00 (62.09)
+   * - 20.31
+     - 65.36 (64.95)
+     - −104.66 (−96.05)
+     - −65.36 (−64.95)
+     - 59.60 (59.32)
+   * - 48.44
+     - 59.60 (58.78)
+     - −105.27 (−90.37)
+     - −59.60 (−58.78)
+     - 56.93 (56.45)
+
+The transistor figures come from ``make sine-sweep`` (whole DAC with the
+switch array and clock driver extracted, fingers joined, cells of commit
+``6065ff3``), the model's from its tt parameters with the noise estimate left
+out. The third harmonic is the DAC's own largest spur at every tone and sets
+the SFDR above about 15 MHz. It comes from the charge that each cell's
+common node takes from the output that the cell joins, and grows about 5 dB
+an octave. At 48.44 MHz the SFDR is 0.40 dB short of the plan's 60 dBc.
+
+.. image:: plots/band_tt.png
+
+Differential SFDR and HD2 against tone frequency: the model as lines, the
+transistor records as points, and the published 12-bit DAC's differential
+SFDR at 125 MS/s (Mercer and Singer, "12-b 125 MSPS CMOS D/A Designed For
+Spectral Performance", Table 1) as triangles. At 10.94 MHz and 200 MS/s
+Kedrin holds 70.88 dBc, where the published DAC gives 65 dBc at 10 MHz and
+125 MS/s.
 
 Decoder and its flow
 --------------------
@@ -852,13 +922,23 @@ recorded attempts.
   2.9 to 6.9 ps at tt and 6 to 10 ps at ss_cold in a given part, although the
   nominal row is met (``make skew-mismatch``,
   ``doc/failures/skew_mismatch.rst``).
-- ``distortion_records``: the distortion of parts and across the band is not
-  recorded yet.
+- ``hd2_parts``: over 1000 model parts at tt the differential HD2 has a
+  median of −80.29 dBc, which meets the plan's −80 dBc, and a 95th
+  percentile of −72.85 dBc against its −75 dBc. The cells' current errors
+  set it, and the array's gate area, taken when the array is drawn, is the
+  lever (``make model-mismatch``, ``doc/model.rst``).
+- ``band_sfdr``: the differential SFDR at 48.44 MHz on transistors is
+  59.60 dBc against the plan's 60 dBc up to 50 MHz, set by the third
+  harmonic (``make sine-sweep``).
+- ``model_hd2_se_1db``: the model's single-ended HD2 is within the 3 dB goal
+  at every corner, 1.28 to 1.85 dB weaker than the transistors, against the
+  plan's aim of 1 dB (``doc/model.rst``).
 
 The following were not run. The array, the reference amplifier and the
 cascode bias are simulated as schematics with no wiring, and the extraction
 of the drawn blocks has no wire resistance. The drawn blocks' checks ran no
 antenna rules and no density rules. The clock driver's own row drives
 schematic slices, without their spines. The
-``sine`` and ``skew`` rows were run without mismatch. The configuration has no
-bench for supply rejection.
+``sine`` and ``skew`` rows were run without mismatch in CI; four sine parts
+and the skew bench's samples were run outside it (``doc/model.rst``). The
+configuration has no bench for supply rejection.

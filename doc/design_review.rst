@@ -273,15 +273,20 @@ and the work on them found F7 to F9.
      - serious
      - The current-only record first; the array's gate area is taken when
        the array is drawn.
-     - Not built yet: the model's mismatch record and the paired transistor
-       samples (``signoff/pending``).
+     - ``make model-mismatch`` (1000 model samples at tt and ss_hot, each
+       cell's current and its four switch edges drawn) and ``make
+       sine-mismatch`` (four transistor samples at tt, each paired with the
+       model through its 25 cell currents fitted from its own settled levels),
+       ``doc/model.rst``, section "Distortion of real parts".
    * - R19
      - The 128-sample record's quantization floor hides the model's own
        spurs.
      - serious
      - Agreement judged on the DAC's own spurs, HD2 and HD3.
-     - Not built yet: the own-spur figure of the ``sine`` post and the tone
-       sweep (``signoff/pending``).
+     - ``own_spur_dbc`` of the ``sine`` post, tested on a synthetic record
+       with a known added spur (``tests/test_spectrum.py``), and ``make
+       sine-sweep`` (3, 7, 13 and 31 cycles at tt on the drawn array beside
+       the model, ``doc/model.rst``).
    * - R20
      - A drawn array raises a sine corner towards the bench's time limit.
      - serious
@@ -322,6 +327,43 @@ and the work on them found F7 to F9.
      - The ``steps`` bench at four corners on commit ``f3c692a``
        (``doc/failures/segment_timing.rst``, section "Drawn array") and the
        ``sine`` rows of the CI run.
+
+The distortion records found F10 and F12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F10
+     - The 128-sample record's ideal codes alone give 70.4 to 71.9 dBc of
+       SFDR at 3, 7, 13 and 31 cycles, so SFDR read the record's
+       quantization as much as the circuit, and agreement on SFDR hid the
+       model's own spurs.
+     - serious
+     - The ``sine`` post prints the DAC's own largest spur: the output's
+       coherent spectrum less the ideal codes' spectrum of the same record,
+       scaled and delayed to the fundamental. Model and transistors are
+       compared on it, on HD2 and on HD3, tone by tone.
+     - ``own_spur_dbc`` and ``own_spur_bin`` of every ``sine`` run, the
+       synthetic test in ``tests/test_spectrum.py``, and ``make sine-sweep``.
+   * - F12
+     - The model read the differential HD3 6 to 17 dB weaker than the
+       transistors, more so as the tone rose, because it had no term for
+       the charge that a cell's common node takes from the output it joins.
+       The node settles at a level that follows the output it is steered to
+       (about 9 mV/V), so every turn moves C_n kappa (v_F − v_T) of charge.
+     - serious
+     - The model bench runs the ``steps`` deck at held codes 2, 450 and 882
+       and fits each segment's charge transfer g = C_n kappa / I against the
+       model, and the model moves both steps of every turn by g (v_F −
+       v_mid). The admittance block reads the drawn slices.
+     - ``make sine-sweep``: HD3 within 0.4 to 0.8 dB of the transistors at
+       4.69 to 48.44 MHz (``doc/model.rst``).
 
 Planted faults
 --------------

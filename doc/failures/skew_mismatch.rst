@@ -367,3 +367,48 @@ corner's budget. At tt the worst skew of a sample averages 4.95 ps (sigma
 plan's 95: the sigma of 1.64 and 1.69 ps per edge is over the budget of
 1.09 ps that the nominal 2.07 ps leaves. The 59 samples at tt above agree
 (30 of 59). At ss_cold the 29 samples above stand (0 of 30).
+
+Drawn array, tt and ss_hot
+--------------------------
+
+The commands of ``make skew-mismatch SKEW_CORNERS=tt,ss_hot SKEW_SAMPLES=30
+SKEW_JOBS=2`` were run on the cells of commit ``6065ff3`` (the slice is
+unchanged since), with the layout drawn once before the runs. Every sample
+was read, and the gate records of the same runs give the timing table of the
+model's mismatch record (``doc/model.rst``, section "Distortion of real
+parts").
+
+.. list-table:: Skew under mismatch, Magic's netlist of the slice, cells of ``6065ff3``
+   :header-rows: 1
+
+   * - Corner
+     - Samples within 5 ps
+     - Rising mean (ps)
+     - Rising sigma (ps)
+     - Falling mean (ps)
+     - Falling sigma (ps)
+     - Worst (ps), seed
+     - Nominal (ps)
+     - Sigma budget (ps)
+   * - tt
+     - 18 of 30
+     - −1.84
+     - 1.67
+     - +2.10
+     - 1.66
+     - 6.12, 4
+     - 2.13
+     - 1.06
+   * - ss_hot
+     - 8 of 30
+     - −0.97
+     - 2.63
+     - +1.40
+     - 2.55
+     - 7.87, 28
+     - 1.40
+     - 1.33
+
+This is the first ss_hot record of the present cell. Its sigma per edge,
+2.6 ps, is over the 1.33 ps budget, so a part at ss_hot should be expected
+at 4.1 to 7.9 ps.

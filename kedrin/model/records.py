@@ -262,7 +262,8 @@ def draw_frequency_plot(rows, top, path, caption):
     axes.plot(megahertz, rows[:, 2], "o-", label="SFDR, differential")
     axes.plot(megahertz, rows[:, 3], "s-", label="SNDR, differential")
     axes.plot(megahertz, -rows[:, 4], "^-", label="-HD2, single-ended")
-    axes.axvspan(top / 1e6, megahertz.max() + 5, color="0.9", label="admittance held at its top values")
+    if top / 1e6 < megahertz.max():
+        axes.axvspan(top / 1e6, megahertz.max() + 5, color="0.9", label="admittance held at its top values")
     axes.set_xlim(0, megahertz.max() + 5)
     axes.set_xlabel("tone (MHz)")
     axes.set_ylabel("dBc, SNDR in dB")

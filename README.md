@@ -70,7 +70,7 @@ row with its run and the main curves.
 | Start-up settling (µs) | ≤ 5 | 3.095 | 2.793 | 3.121 | 3.340 | schematic |
 | Full scale (mA) | 1.96 to 2.04 at tt | 2.0048 |  |  |  | extracted slices and driver, fingers joined |
 | Power (mW) | ≤ 7 at tt | 4.2020 |  |  |  | extracted slices and driver, fingers joined |
-| HD2 single-ended, model (dBc), no limit |  | −54.18 |  |  |  | model |
+| HD2 single-ended, model (dBc), no limit, before the charge transfer |  | −54.18 |  |  |  | model |
 | Model against transistors, single-ended HD2 (dB), goal | ≤ 3 | 2.06 |  |  |  | model, extracted slices and driver |
 | SFDR of 20 tones (dB), stretch | ≥ 60 | 62.11 |  |  |  | model |
 | Decoder bench mismatches | 0 | 0 |  |  |  | Icarus |
@@ -114,19 +114,33 @@ cell has them, still write the latch at 1.08 V, but skew the switch gates by
 ![The low slice, drawn](doc/plots/kd_low_slice_layout.png)
 
 The model (`kedrin/model/`, `doc/model.rst`) sums every cell's current with
-its own error, its on and off delays, its true-to-complement skew and the
-charge its common node holds back and returns, subtracts what the output
-admittance draws at each code and voltage, and adds the `.noise` density of
-bias and array, which is an estimate for a clocked circuit. It takes every
-parameter from block simulations at the corner it runs. The single-ended HD2
-is wholly common-mode: the on switches add output capacitance that grows with
-code and output voltage, so each transition moves a charge that follows
-x(1−x). The model reads that HD2 2.06 dB stronger than the transistors at
-tt (−54.18 against −56.24 dBc, CI run of `f3c692a`). The switches twice as wide of the redesign
-doubled that output capacitance, from 0.53 pF at code 0 in the model bench
-of the CI run of `208bc49` to 1.05 pF in that of `f2c9f41`, so the
-single-ended HD2 rose from −62.6 dBc (transistors, CI run of `208bc49`); it
-cancels in the difference.
+its own error, its on and off delays, its true-to-complement skew, the
+charge its common node holds back and returns and the charge that each turn
+moves from one output to the other, subtracts what the output admittance of
+the drawn slices draws at each code and voltage, and adds the `.noise`
+density of bias and array, which is an estimate for a clocked circuit. It
+takes every parameter from block simulations at the corner it runs. The
+single-ended HD2 is wholly common-mode: the on switches add output
+capacitance that grows with code and output voltage, so each transition
+moves a charge that follows x(1−x). The model figures in the table above are
+those of the CI run of `f3c692a`, before the model read the drawn slices.
+Now it reads the single-ended HD2 1.28 to 1.85 dB weaker than the
+transistors at the four corners (model bench of `make model-records`, model
+code of `c684d6a`), within the 3 dB goal but not the plan's 1 dB.
+
+A part's differential HD2 is set by its mismatch, not by the nominal
+−110 dBc. Over 1000 model parts at tt it has a median of −80.29 dBc and a
+95th percentile of −72.85 dBc, set by the cells' current errors (`make
+model-mismatch`, commit `b7360c1`), and four transistor parts read −72.63 to
+−95.10 dBc (`make sine-mismatch`). Across the band the DAC's own largest spur
+is its third harmonic, from the charge that each turn moves on the cell's
+common node. On transistors at tt the SFDR is 71.11, 70.88, 65.36 and
+59.60 dBc at 4.69, 10.94, 20.31 and 48.44 MHz (`make sine-sweep`, the drawn
+array with fingers joined), and the model's HD3 is within 0.41 to 0.84 dB of
+the transistors' at each tone (`doc/model.rst`, section "Distortion of real
+parts").
+
+![SFDR and HD2 against tone frequency](doc/plots/band_tt.png)
 
 The CI run of `f3c692a` took 43.4 minutes on 8 cores, about 233 CPU-minutes
 read from its run folders. Every row of all four configurations was met, and
@@ -141,8 +155,10 @@ cells step within 7.7 ps of the MSB cells at the four corners, and the 1 LSB
 cell within 15.8 ps (`steps` bench, `doc/failures/segment_timing.rst`).
 What stays open in `signoff/pending` are figures of the plan, not rows of the
 specification: the 1 LSB cell's segment timing, saturation margins over
-mismatch, the nominal 3 ps at ss_cold, CPU time, skew under mismatch and the
-distortion records, each with its note in `doc/failures/`.
+mismatch, the nominal 3 ps at ss_cold, CPU time, skew under mismatch, the
+95th percentile of a part's differential HD2, the SFDR at 48.44 MHz and the
+model's 1 dB aim on single-ended HD2, each with its note in `doc/` or
+`doc/failures/`.
 
 ## Running it
 
@@ -181,7 +197,16 @@ make model-records   # the model's 1000-sample linearity and SFDR against tone f
 make model-fault     # the model bench on a copy with one MSB cell of 15 units (doc/model.rst)
 make skew-mismatch   # the skew bench over mismatch samples with the slice extracted, each corner's figures (doc/failures/skew_mismatch.rst);
                      # SKEW_CORNERS (tt,ss_cold,ff_cold,ss_hot), SKEW_SAMPLES (30), SKEW_JOBS (4) and SKEW_RECORDS set the run
+make steps-mismatch  # the steps bench over 20 mismatch samples at tt and ss_hot
+make model-timing    # the model's timing table from the skew and steps benches' samples (after make skew-mismatch SKEW_CORNERS=tt,ss_hot)
+make model-mismatch  # 1000 model parts at tt and ss_hot: differential HD2, HD3 and SFDR and single-ended HD2 (doc/model.rst)
+make model-twotone   # two tones at 12.50 and 14.06 MHz on the model at four corners
+make sine-mismatch   # the sine at tt over four transistor mismatch samples, each paired with the model through its fitted cell currents
+make sine-sweep      # the sine at tt with 3, 13 and 31 cycles on transistors beside the model, and the band curve doc/plots/band_tt.png
 ```
+
+The model records run the model bench once at the four corners into
+`build/records/model`; delete that folder to simulate it again.
 
 `make check` is the project's test command, and CI runs it through `.ci/run`.
 Items that are not met or not built yet are listed with their reasons in
