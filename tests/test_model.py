@@ -265,3 +265,10 @@ def test_held_deck_rewrites_every_held_cell():
     assert "v(xdac.xlow.xl8_m)=0 v(xdac.xlow.xl8_mb)={vdd}" in low
     with pytest.raises(blocks.BlockError, match="held data sources"):
         blocks.held_deck(text.replace("vdata5 data_source5 0 0", "vdata5 data_source5 0 0.5"), 2)
+
+
+def test_charge_transfer_too_large_for_the_sample_fails():
+    plain = ideal()
+    moved = Parameters(plain.cell_currents, plain.transitions, transfer={s: 20e-9 for s in SEGMENTS})
+    with pytest.raises(ModelError, match="out of its own sample"):
+        output_spectra(np.array([0, 128] * 4), PERIOD, moved, 100, noise=False)

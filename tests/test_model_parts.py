@@ -322,3 +322,26 @@ def test_two_tone_of_the_ideal_model_is_its_held_codes(tmp_path, capsys):
     results = parts.two_tone([path], points=100)
     assert set(results) == {"ideal", "tt"}
     assert "IM3 at bin 7" in capsys.readouterr().out
+
+
+def test_timing_table_scales_the_msb_matrix_by_each_segment_own_variance(monkeypatch):
+    print("parts: lags of known spread behind MSB cell 0, whose own variance is taken out")
+    msb = np.array([[4.0, 3.0, 3.0, 3.0], [3.0, 4.0, 3.0, 3.0], [3.0, 3.0, 4.0, 3.0], [3.0, 3.0, 3.0, 4.0]])
+    monkeypatch.setattr(parts, "timing_record", lambda folder, corner, samples: msb)
+
+    # The MSB turn delay's own variance is 3.5 ps^2 in both directions; the lags add it
+    generator = np.random.default_rng(5)
+    own = {"mid": 10.5, "lsb4": 31.5, "lsb1": 3.5}
+    rows = []
+    for _ in range(4000):
+        row = {}
+        for segment, variance in own.items():
+            for direction in ("up", "down"):
+                row[(segment, direction)] = generator.normal(0.0, np.sqrt(variance + 3.5))
+        rows.append(row)
+    monkeypatch.setattr(parts, "steps_lags", lambda folder, corner, samples: rows)
+    table = parts.timing_table("skew", "steps", "tt", 30, 4000)
+    assert np.array_equal(table["msb"], msb)
+    for segment, variance in own.items():
+        assert table[segment] == pytest.approx(msb * variance / 3.5, rel=0.08)
+    assert np.allclose(table["lsb2"], 0.5 * (table["lsb4"] + table["lsb1"]))

@@ -263,13 +263,16 @@ class CellErrors:
     def edges(self, cell):
         return tuple(getattr(self, name)[cell] for name in EDGE_ERRORS)
 
-    def check(self, parameters, period):
-        """Fail if a cell's ramps leave their own sample with its errors."""
+    def check(self, parameters, period, advances=None):
+        """Fail if a cell's ramps leave their own sample with its errors and the transfer's advances."""
         for cell in range(CELLS):
             nominal = parameters.transitions[SEGMENT_OF_CELL[cell]]
             shifts = self.edges(cell)
-            latest = max(nominal.on_delay, nominal.off_delay) + abs(nominal.skew) / 2 + max(shifts)
-            earliest = min(nominal.on_delay, nominal.off_delay) - abs(nominal.skew) / 2 + min(shifts)
+            advance = np.zeros(1) if advances is None else np.asarray(advances[cell])
+            latest = (max(nominal.on_delay, nominal.off_delay) + abs(nominal.skew) / 2 + max(shifts)
+                      - advance.min())
+            earliest = (min(nominal.on_delay, nominal.off_delay) - abs(nominal.skew) / 2 + min(shifts)
+                        - advance.max())
             if earliest - nominal.edge / 2 < 0 or latest + nominal.edge / 2 > period:
                 raise ModelError(f"cell {cell}: its errors move a ramp out of its own sample")
 
@@ -333,13 +336,15 @@ def state_spectra(states, period, parameters, points=1000, seed=1, noise=True, e
         raise ModelError(f"cell states must be {CELLS} rows of 0 and 1")
     parameters.check(period)
     errors = CellErrors() if errors is None else errors
-    errors.check(parameters, period)
     currents = parameters.cell_currents * (1 + errors.current)
 
-    # Settled load voltages before each edge, from the code before it
+    # Advance each turn by the charge transfer, from the settled load voltages before its edge
     before = {"a": LOAD * (currents @ np.roll(states, 1, axis=1)),
               "b": LOAD * (currents @ (1 - np.roll(states, 1, axis=1)))}
     middle = LOAD * currents.sum() / 2
+    advances = [parameters.transfer[SEGMENT_OF_CELL[cell]]
+                * (np.where(states[cell] > 0, before["b"], before["a"]) - middle) for cell in range(CELLS)]
+    errors.check(parameters, period, advances)
     size = states.shape[1] * points
     t = np.arange(size) * (period / points)
     frequencies = np.fft.rfftfreq(size, period / points)
@@ -347,9 +352,8 @@ def state_spectra(states, period, parameters, points=1000, seed=1, noise=True, e
     share = {"a": np.zeros(size), "b": np.zeros(size)}
     for cell in range(CELLS):
         transition = parameters.transitions[SEGMENT_OF_CELL[cell]]
-        leaving = np.where(states[cell] > 0, before["b"], before["a"])
-        advance = parameters.transfer[SEGMENT_OF_CELL[cell]] * (leaving - middle)
-        a, b, return_a, return_b = cell_shares(t, states[cell], period, transition, errors.edges(cell), advance)
+        a, b, return_a, return_b = cell_shares(t, states[cell], period, transition, errors.edges(cell),
+                                               advances[cell])
         current["a"] += currents[cell] * (a + return_a)
         current["b"] += currents[cell] * (b + return_b)
         share["a"] += WEIGHTS[cell] * a / TOP
