@@ -362,7 +362,7 @@ The distortion records found F10 and F12.
        and fits each segment's charge transfer g = C_n kappa / I against the
        model, and the model moves both steps of every turn by g (v_F −
        v_mid). The admittance block reads the drawn slices.
-     - ``make sine-sweep``: HD3 within 0.4 to 0.8 dB of the transistors at
+     - ``make sine-sweep``: HD3 within 0.41 to 0.84 dB of the transistors at
        4.69 to 48.44 MHz (``doc/model.rst``).
 
 Planted faults
