@@ -112,7 +112,9 @@ published-latch:
 		--samples $(PUBLISHED_SAMPLES) --commit $(RUN_COMMIT) | tee build/published-latch.log
 
 # The slices and the clock driver are drawn by klayout.db scripts with the kit's PCells.
-# The GDS stays in build/, and the pictures in doc/plots are redrawn from it.
+# The GDS stays in build/, and the pictures in doc/plots are redrawn from it. The kit's deck
+# passes an N+ active that reaches a substrate tie's 20 um anywhere (LU.b), so latchup.py
+# measures each part of it.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/layout/kd_msb_slice.gds
 CLKDRV_GDS := build/layout/kd_clkdrv.gds
@@ -128,15 +130,18 @@ CLKDRV_MERGED := build/layout/kd_clkdrv.merged.spice
 layout:
 	$(LAYOUT_PYTHON) layout/kd_msb_slice.py $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/picture.py $(SLICE_GDS) doc/plots/kd_msb_slice_layout.png 1400 300
+	$(LAYOUT_PYTHON) layout/latchup.py $(SLICE_GDS)
 	signoff extract signoff/kd_msb_slice.toml kd_msb_slice
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_msb_slice.spice $(SLICE_MERGED)
 	$(LAYOUT_PYTHON) layout/kd_low_slice.py $(LOW_GDS)
 	$(LAYOUT_PYTHON) layout/picture.py $(LOW_GDS) doc/plots/kd_low_slice_layout.png 1800 200
 	$(LAYOUT_PYTHON) layout/picture.py $(LOW_GDS) doc/plots/kd_low_slice_binary.png 1400 480 0 0 200 68.6
+	$(LAYOUT_PYTHON) layout/latchup.py $(LOW_GDS)
 	signoff extract signoff/kd_low_slice.toml kd_low_slice
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_low_slice.spice $(LOW_MERGED)
 	$(LAYOUT_PYTHON) layout/kd_clkdrv.py $(CLKDRV_GDS)
 	$(LAYOUT_PYTHON) layout/picture.py $(CLKDRV_GDS) doc/plots/kd_clkdrv_layout.png 1400 240
+	$(LAYOUT_PYTHON) layout/latchup.py $(CLKDRV_GDS)
 	signoff extract signoff/kd_clkdrv.toml kd_clkdrv
 	$(PYTHON) layout/merge_fingers.py build/extracted/kd_clkdrv.spice $(CLKDRV_MERGED)
 

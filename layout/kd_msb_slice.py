@@ -172,6 +172,11 @@ LATCH_VSSD_Y = SWITCH_TOP + 1.3
 # from the PMOS pSD on both sides.
 LATCH_N_TOP = max(LATCH_VSSD_Y + RAIL / 2 + 0.45 + tallest(HALF, "nmos"),
                   RESERVOIR_Y + RESERVOIR[1] + 0.6 + 0.25)
+
+# The reservoir lifts the latch NMOS row more than 20 um above the ties of the vssd rail,
+# past the latch-up reach of a substrate tie (LU.b). A second vssd rail with its own ties
+# runs under that row, as far below the tallest NMOS as the first rail would sit.
+LATCH_TIE_Y = LATCH_N_TOP - tallest(HALF, "nmos") - 0.45 - RAIL / 2
 CHANNEL = [LATCH_N_TOP + 0.55 + k * TRACK for k in range(4)]
 LATCH_P_BOTTOM = CHANNEL[-1] + 0.55
 VDDD_Y = LATCH_P_BOTTOM + tallest(HALF, "pmos") + 1.05
@@ -617,7 +622,7 @@ def draw_latch_cell(layout, name, switch_cell, spine):
     sheet.rect("nwell", -edge, LATCH_P_BOTTOM - 0.4, edge, MASTER_P_TOP + 0.35)
     sheet.rect("m1", -edge, VDDA_Y - 0.5, edge, VDDA_Y + 0.5)
     sheet.rect("m1", -edge, VDDD_Y - 0.5, edge, VDDD_Y + 0.5)
-    for y in (LATCH_VSSD_Y, MASTER_VSSD_Y):
+    for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
         sheet.rect("m1", -edge, y - RAIL / 2, edge, y + RAIL / 2)
     sheet.rect("m3", -edge, OUTA_Y - OUT_RAIL / 2, edge, OUTA_Y + OUT_RAIL / 2)
     sheet.rect("m3", -edge, OUTB_Y - OUT_RAIL / 2, edge, OUTB_Y + OUT_RAIL / 2)
@@ -625,16 +630,16 @@ def draw_latch_cell(layout, name, switch_cell, spine):
         sheet.rect("m5", -edge, CKB_Y - 0.5, edge, CKB_Y + 0.5)
         sheet.rect("m5", -edge, CK_Y - 0.5, edge, CK_Y + 0.5)
 
-    # Join the two vssd rails at both sides of the cell
+    # Join the three vssd rails at both sides of the cell
     for x in (-edge + 0.4, edge - 0.4):
         sheet.vline("m2", x, LATCH_VSSD_Y, MASTER_VSSD_Y, 0.3)
-        sheet.via(1, x, LATCH_VSSD_Y)
-        sheet.via(1, x, MASTER_VSSD_Y)
+        for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
+            sheet.via(1, x, y)
 
     # Substrate and well ties under the rails
     for x in TIES:
-        sheet.tap("ptap1", x, LATCH_VSSD_Y - 0.39, 0.78, 0.78)
-        sheet.tap("ptap1", x, MASTER_VSSD_Y - 0.39, 0.78, 0.78)
+        for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
+            sheet.tap("ptap1", x, y - 0.39, 0.78, 0.78)
         sheet.tap("ntap1", x, VDDD_Y - 0.5, 1.0, 1.0)
         sheet.tap("ntap1", x, VDDA_Y - 0.5, 1.0, 1.0)
 
