@@ -47,6 +47,9 @@ times without a flip. Its rows, from the bottom edge up, are:
        gate strap on top and a well tie 11.7 um tall beside each switch
    * - Latch ``vssd`` rail
      - Metal1 with substrate ties
+   * - Latch tie rail
+     - a second ``vssd`` rail on Metal1 with substrate ties, 0.85 um below
+       the tallest latch NMOS
    * - Latch rows
      - NMOS row, four-track channel and PMOS row, holding the weak latch
        inverter, transmission gate, true inverter and five buffer stages of
@@ -55,17 +58,18 @@ times without a flip. Its rows, from the bottom edge up, are:
      - Metal1 with well ties, shared by the latch and master PMOS rows
    * - Master rows
      - master latch, its clock inverter and the slave clock inverters
-       (``ckbn``, ``ckbd``), with the NMOS row under a second ``vssd`` rail
+       (``ckbn``, ``ckbd``), with the NMOS row under its own ``vssd`` rail
    * - Clock spine
      - ``ckb`` and ``ck`` on Metal5 across the slice
 
 The MIM reservoir (``xcn``, 38.3 by 38.3 um for 2.2 pF) is centred on the axis
 and reaches from 0.9 um above the bottom edge over the output rails, the
-``vdda`` rail, the switch pair, the latch ``vssd`` rail and the NMOS row of
-every latch column except the final buffer stage. Its bottom plate (Metal5) is
-tied to ``vdda`` and ends 0.8 um below the lowest track of the latch channel,
-so the latch nodes on the channel tracks have no plate above them. Its top
-plate reaches the common node through a TopMetal1 tab on each side, which ends
+``vdda`` rail, the switch pair, the latch ``vssd`` rail, the latch tie rail
+and the NMOS row of every latch column except the final buffer stage. Its
+bottom plate (Metal5) is tied to ``vdda`` and ends 0.8 um below the lowest
+track of the latch channel, so the latch nodes on the channel tracks have no
+plate above them. Its top plate reaches the common node through a TopMetal1
+tab on each side, which ends
 on a Metal5 island beside the bottom plate and drops to the common-node bus of
 that side's switch. The common node leaves each cell on Metal4 at the bottom
 edge (``c0`` to ``c6``), and the data inputs leave on Metal3 at the top edge
@@ -83,6 +87,17 @@ held 0.85 um above the MIM so that the channel clears the bottom plate. A
 change of the reservoir's side moves the height by the same amount, down to
 55.3 um at 25.0 um square (about 0.94 pF). Below that, the switch and the
 tallest latch NMOS finger set the height.
+
+Rule LU.b of the kit allows at most 20 um from any part of N+ active outside
+the NWell to a substrate tie. The reservoir lifts the top of the latch NMOS
+row to 40.05 um, 20.8 um above the ties of the latch ``vssd`` rail, so the
+latch tie rail runs at 32.2 um with substrate ties at the same six places as
+the other rails. The NMOS source lines cross it on their way down to the latch
+``vssd`` rail, and a via at each edge of the cell joins it to the Metal2 line
+between the other two ``vssd`` rails. On the drawing of commit ``b6a039a``
+the farthest part of N+ active lies 11.9 um from a tie in the MSB slice and
+9.4 um in the low slice, the smallest reaches at which ``far_parts`` of
+``layout/latchup.py`` leaves no part.
 
 The clock spine is fed at the middle of cell 3, so cells 0 and 6, 1 and 5, and
 2 and 4 are equally far from the feed. Note that the extraction is
@@ -186,6 +201,13 @@ Run the drawn checks with::
 
 ``signoff extract signoff/kd_msb_slice.toml kd_msb_slice`` writes the
 extracted netlist to ``build/extracted/kd_msb_slice.spice``.
+
+The kit's deck judges LU.b on whole active areas, and passes an area of which
+any part lies within 20 um of a tie. ``make layout`` therefore runs
+``layout/latchup.py`` on each drawn block. It grows the substrate ties by
+20 um (a 64-sided polygon inside the circle) and stops the build if any part
+of N+ active outside the NWell is left over, with the number of parts and
+their places.
 
 On commit ``144acfe``, ``signoff run signoff/kd_msb_slice.toml --only drc,lvs
 -v`` finds no DRC violation (the kit's KLayout deck), and LVS matches 343

@@ -31,8 +31,11 @@ fed from the source gate line sets the cascode gates.
 ## Results
 
 The whole switch array and its clock driver are drawn, each by a klayout.db
-script in `layout/`, clean in the kit's DRC and matched in LVS. The array, the
-reference amplifier and the cascode bias are simulated as schematics.
+script in `layout/`, clean in the kit's DRC and matched in LVS. Every part of
+their N+ active outside the NWell lies within the kit's 20 µm of a substrate
+tie (rule LU.b), which `make layout` measures part by part, because the kit's
+deck judges whole active areas (`doc/layout.rst`). The array, the reference
+amplifier and the cascode bias are simulated as schematics.
 
 | Block | Drawn | Size (µm) | LVS devices | Magic's transistors | Capacitors |
 |---|---|---|---|---|---|
@@ -186,7 +189,8 @@ More targets are run by hand and their results recorded, because they
 take too long or prove a point once:
 
 ```
-make layout       # draws both slices and the clock driver into build/layout/, extracts them and redraws their pictures
+make layout       # draws both slices and the clock driver into build/layout/, measures their substrate tie reach,
+                  # extracts them and redraws their pictures
 make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
 make startup-r4   # the start-up bench with the older cascode bias, which must miss its row (doc/startup_r4.rst)
 make published-latch   # the published cell's NMOS pass gates in a copy, against the transmission gates (doc/datasheet.rst);
@@ -219,7 +223,7 @@ Items that are not met or not built yet are listed with their reasons in
 | `cells/` | One hand-written SPICE subcircuit a block, the top level `kd_dac` among them |
 | `benches/` | ngspice decks of the `sine`, `skew`, `latch`, `steps`, `stability` and `startup` benches, and the decoder's Icarus testbenches in `benches/decoder/` |
 | `flow/` | The decoder's configuration, constraints and script for the stock OpenROAD flow |
-| `layout/` | The klayout.db scripts that draw the MSB slice, the low slice and the clock driver, the finger merge and the picture script |
+| `layout/` | The klayout.db scripts that draw the MSB slice, the low slice and the clock driver, the substrate tie reach, the finger merge and the picture script |
 | `crossings/` | The corners of the crossing runs, outside CI |
 | `rtl/` | The decoder and its cosimulation wrapper |
 | `kedrin/` | Measurements, bench post-processing, the `linearity` and `decoder` command benches, and the model with its `model` bench (`kedrin/model/`) |
