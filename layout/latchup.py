@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 REACH = 20.0          # LU.b, um from any part of N+ active outside the NWell to a substrate tie
-SIDES = 64            # the reach is an inscribed polygon, so a part on its edge still counts as far
+SIDES = 64            # polygon inside the reach's circle, short of it by 0.12 % at most
 
 ACTIV, PSD, NSD_BLOCK, NWELL = (1, 0), (14, 0), (7, 21), (31, 0)
 
@@ -26,7 +26,7 @@ def far_parts(layout, top):
     n_active = activ - psd - flat(layout, top, NSD_BLOCK) - nwell
     ties = (activ & psd) - nwell
 
-    # Grow the ties by the reach: each part of N+ active must lie inside
+    # Grow the ties by the reach, which must cover every part of N+ active
     radius = REACH / layout.dbu
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / SIDES)),
                                   round(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
