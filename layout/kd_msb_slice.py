@@ -184,6 +184,7 @@ MASTER_P_TOP = VDDD_Y + 1.1 + tallest(MASTER, "pmos")
 MASTER_CHANNEL = [MASTER_P_TOP + 0.75 + k * TRACK for k in range(4)]
 MASTER_N_BOTTOM = MASTER_CHANNEL[-1] + 0.75
 MASTER_VSSD_Y = MASTER_N_BOTTOM + tallest(MASTER, "nmos") + 0.8
+VSSD_RAILS = (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y)
 CKB_Y = MASTER_VSSD_Y + 1.7
 CK_Y = CKB_Y + 1.8
 HEIGHT = CK_Y + 1.2
@@ -622,7 +623,7 @@ def draw_latch_cell(layout, name, switch_cell, spine):
     sheet.rect("nwell", -edge, LATCH_P_BOTTOM - 0.4, edge, MASTER_P_TOP + 0.35)
     sheet.rect("m1", -edge, VDDA_Y - 0.5, edge, VDDA_Y + 0.5)
     sheet.rect("m1", -edge, VDDD_Y - 0.5, edge, VDDD_Y + 0.5)
-    for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
+    for y in VSSD_RAILS:
         sheet.rect("m1", -edge, y - RAIL / 2, edge, y + RAIL / 2)
     sheet.rect("m3", -edge, OUTA_Y - OUT_RAIL / 2, edge, OUTA_Y + OUT_RAIL / 2)
     sheet.rect("m3", -edge, OUTB_Y - OUT_RAIL / 2, edge, OUTB_Y + OUT_RAIL / 2)
@@ -633,12 +634,12 @@ def draw_latch_cell(layout, name, switch_cell, spine):
     # Join the three vssd rails at both sides of the cell
     for x in (-edge + 0.4, edge - 0.4):
         sheet.vline("m2", x, LATCH_VSSD_Y, MASTER_VSSD_Y, 0.3)
-        for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
+        for y in VSSD_RAILS:
             sheet.via(1, x, y)
 
     # Substrate and well ties under the rails
     for x in TIES:
-        for y in (LATCH_VSSD_Y, LATCH_TIE_Y, MASTER_VSSD_Y):
+        for y in VSSD_RAILS:
             sheet.tap("ptap1", x, y - 0.39, 0.78, 0.78)
         sheet.tap("ntap1", x, VDDD_Y - 0.5, 1.0, 1.0)
         sheet.tap("ntap1", x, VDDA_Y - 0.5, 1.0, 1.0)
