@@ -97,7 +97,7 @@ the other rails. The NMOS source lines cross it on their way down to the latch
 between the other two ``vssd`` rails. On the drawing of commit ``b6a039a``
 the farthest part of N+ active lies 11.9 um from a tie in the MSB slice and
 9.4 um in the low slice, the smallest reaches at which ``far_parts`` of
-``layout/latchup.py`` leaves no part.
+``layout/latchup.py`` leaves no part (``doc/failures/latch_substrate_ties.rst``).
 
 The clock spine is fed at the middle of cell 3, so cells 0 and 6, 1 and 5, and
 2 and 4 are equally far from the feed. Note that the extraction is
